@@ -1,0 +1,39 @@
+# cotlatch build and test
+
+CELLS := cotlatch_bias cotlatch_preamp cotlatch_trim_dac cotlatch_latch cotlatch_converter
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist sim test unit signoff clean
+all: netlist rtl
+
+include rtl/rtl.mk
+
+# Netlist the leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Run the function bench at the typical corner
+sim: all
+	signoff sim signoff/cotlatch.toml function --corner tt
+
+# Run the measurement tests, then sign off every configuration
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build/xschem build/rtl build/signoff

@@ -1,0 +1,130 @@
+# Calibration bench
+#
+# Usage: tclsh bench/calibrate.tcl ?tone?
+# Run 1 calibrates from reset with +10 mV at the pins, or with a 20 MHz tone
+# of 50 mV peak on each pin on top of it. Run 2 holds the final code through
+# the kit buffers, repeats the last search trial, and bisects the threshold
+# at the final code and at codes 31 and 32.
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require cotlatch::measure
+package require cotlatch::ngspice
+package require cotlatch::bench
+
+set tone [expr {[lindex $argv 0] eq "tone"}]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set period 2e-9
+set edge 1e-9
+set tone_hz 20e6
+set fixture ".include \$ROOT/bench/fixture/macro.sp"
+
+# Return the input: +10 mV, and the tone advanced by shift seconds, scaled by shape
+proc pattern {shift} {
+    global tone tone_hz
+    set source "vpattern pattern_source 0 dc 10m"
+    if {$tone} {
+        set phase [expr {360.0 * fmod($shift * $tone_hz, 1.0)}]
+        set source "vpattern pattern_source 0 sin(10m 100m $tone_hz 0 0 $phase)"
+    }
+    return "$source\nbpattern pattern 0 v = {shape}*v(pattern_source)"
+}
+
+# Calibrate from reset
+#
+# Reset is released at 8.5 ns and enable rises at 16.5 ns, so the first clk
+# edge after enable is at 18.5 ns and 64 cycles end at 270.5 ns.
+puts "run 1: calibrating from reset"
+set logic "xlogic vdd 0 clk rst_n enable out trim0 trim1 trim2 trim3 trim4 trim5 short_inputs done cotlatch_logic
+vreset rst_n 0 pwl(0 0 8.475n 0 8.525n {vdd})
+venable enable 0 pwl(0 0 16.475n 0 16.525n {vdd})"
+
+# Run in the bench's folder with the compiled logic linked there
+#
+# ngspice lowers the case of the path in sim_args, so the logic is given by a
+# lower-case name in the working folder.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set compiled [file join $root build rtl cotlatch_calibration.vvp]
+if {![file exists $compiled]} {
+    error "no compiled logic at $compiled: run make rtl"
+}
+cd $folder
+file delete calibration.vvp
+file link -symbolic calibration.vvp $compiled
+set channel [open [file join $root bench logic cosim.sp]]
+set cosim [string map [list {$ROOT/build/rtl/cotlatch_calibration.vvp} ./calibration.vvp] [read $channel]]
+close $channel
+cotlatch::bench deck $folder/calibrate.sp "cotlatch calibration from reset" \
+        [list period $period edge $edge offset 0 shape 1] \
+        "$cosim\n$fixture\n$logic\n[pattern 0]"
+set session [cotlatch::ngspice open $folder/calibrate.sp $folder/calibrate.log]
+cotlatch::ngspice command $session "tran 2p 272n 0 5p"
+set code 0
+foreach bit {0 1 2 3 4 5} {
+    cotlatch::ngspice command $session "meas tran level$bit find v(trim$bit) at=271n"
+    if {[cotlatch::ngspice value $session level$bit] > $vdd / 2} {
+        incr code [expr {1 << $bit}]
+    }
+}
+cotlatch::ngspice command $session "meas tran done_level find v(done) at=271n"
+if {[cotlatch::ngspice value $session done_level] < $vdd / 2} {
+    error "calibration had not finished 64 cycles after enable"
+}
+
+# Find the clk edge on which the last trial set bit 0, for the tone's phase in run 2
+cotlatch::ngspice command $session "meas tran trial_at when v(trim0)=[expr {$vdd / 2}] rise=last"
+set trial_at [cotlatch::ngspice value $session trial_at]
+set trial_edge [expr {2.5e-9 + 4e-9 * round(($trial_at - 2.5e-9) / 4e-9)}]
+cotlatch::ngspice close $session
+puts "code = $code"
+set last_decision [expr {$code & 1}]
+
+# Hold codes through the kit buffers in one session, so the sample stays the same
+proc bits {code short} {
+    set parameters {}
+    foreach bit {0 1 2 3 4 5} {
+        lappend parameters bit$bit [expr {($code >> $bit) & 1}]
+    }
+    return [list {*}$parameters short $short]
+}
+cotlatch::bench deck $folder/held.sp "cotlatch held code" \
+        [list period $period edge $edge offset 0 shape 1 {*}[bits $code 0]] \
+        "$fixture\n.include \$ROOT/bench/fixture/code.sp\n[pattern [expr {$trial_edge - 2.5e-9}]]"
+set session [cotlatch::ngspice open $folder/held.sp $folder/held.log]
+
+# Repeat the last trial: bit 0 set, inputs shorted, five votes after a discarded one
+#
+# The code is held from the start, as if set on the clk edge at 2.5 ns, and the
+# votes are read on the next five clk edges, as the logic captures them.
+puts "run 2: repeating the last search trial at code [expr {$code | 1}]"
+set commands {"alterparam shape=1"}
+foreach {name value} [bits [expr {$code | 1}] 1] {
+    lappend commands "alterparam $name=$value"
+}
+lappend commands reset "tran 2p 23n 0 5p"
+set ones 0
+foreach vote {1 2 3 4 5} {
+    lappend commands "meas tran vote$vote find v(out) at=[expr {2.5e-9 + 4e-9 * $vote}]"
+}
+cotlatch::ngspice command $session [join $commands \n]
+foreach vote {1 2 3 4 5} {
+    incr ones [expr {[cotlatch::ngspice value $session vote$vote] > $vdd / 2}]
+}
+set repeated [expr {$ones >= 3}]
+puts "repeated trial: $ones of 5 votes high, run 1 kept bit 0 = $last_decision"
+if {$repeated != $last_decision} {
+    error "run 2 decided the last trial differently from run 1, so the two runs do not see the same sample"
+}
+
+# Bisect the thresholds with the short released
+set thresholds {}
+foreach held [list $code 31 32] {
+    puts "bisecting the threshold at code $held"
+    set settings [dict create period $period edge $edge vdd $vdd parameters [list shape 0 {*}[bits $held 0]]]
+    lappend thresholds [cotlatch::measure bisect [list cotlatch::bench trial $session $settings] -0.02 0.02 1e-5]
+}
+cotlatch::ngspice close $session
+lassign $thresholds after low high
+puts [format "threshold_mv = %.4f at code %d, %.4f at 31, %.4f at 32" \
+        [expr {1000 * $after}] $code [expr {1000 * $low}] [expr {1000 * $high}]]
+puts [format "offset_after_mv = %.4f" [expr {1000 * abs($after)}]]
+puts [format "offset_before_mv = %.4f" [expr {1000 * abs(($low + $high) / 2)}]]

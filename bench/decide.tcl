@@ -1,0 +1,62 @@
+# Decision bench
+#
+# Usage: tclsh bench/decide.tcl RATE, with RATE in samples per second.
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require cotlatch::measure
+package require cotlatch::ngspice
+package require cotlatch::bench
+
+set rate [lindex $argv 0]
+if {![string is double -strict $rate] || $rate <= 0} {
+    error "usage: decide.tcl RATE, with the sample rate in samples per second"
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set period [expr {1.0 / $rate}]
+set edge 1e-9
+set code {bit0 0 bit1 0 bit2 0 bit3 0 bit4 0 bit5 1 short 0}
+set fixture ".include \$ROOT/bench/fixture/macro.sp\n.include \$ROOT/bench/fixture/code.sp"
+
+# Bisect the threshold at code 100000 to 10 uV
+puts "bisecting the threshold at [format %g $rate] samples per second"
+cotlatch::bench deck $folder/trial.sp "cotlatch decision trial" \
+        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 dc 0"
+set session [cotlatch::ngspice open $folder/trial.sp $folder/trial.log]
+set settings [dict create period $period edge $edge vdd $vdd parameters {}]
+set threshold [cotlatch::measure bisect [list cotlatch::bench trial $session $settings] -0.02 0.02 1e-5]
+cotlatch::ngspice close $session
+puts [format "threshold_mv = %.4f" [expr {1000 * $threshold}]]
+
+# Build the pattern: each test 1 mV from the threshold follows 50 mV of the other sign
+set signs {1 -1 -1 1 1 -1 1 -1 -1 -1 1 1}
+set inputs {}
+set bits {}
+foreach sign $signs {
+    lappend inputs [expr {$threshold - 0.05 * $sign}] [expr {$threshold + 0.001 * $sign}]
+    lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
+}
+
+# Change the input a tenth of a period after each edge, with 50 ps ramps
+set points [list 0 [lindex $inputs 0]]
+for {set index 1} {$index < [llength $inputs]} {incr index} {
+    set change [expr {$edge + ($index - 1 + 0.1) * $period}]
+    lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
+}
+cotlatch::bench deck $folder/pattern.sp "cotlatch decision pattern" \
+        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 pwl([join $points { }])"
+
+# Run the pattern and record clock and output
+puts "deciding [llength $bits] inputs"
+set stop [expr {$edge + [llength $bits] * $period}]
+set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
+cotlatch::ngspice command $session "tran 2p $stop 0 5p\nlet clock = v(clkp) - v(clkn)\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
+cotlatch::ngspice close $session
+set record [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
+
+# Judge each decision against 1 ns, or the period where that is shorter
+set limit [expr {min(1e-9, $period)}]
+set result [cotlatch::measure decisions [dict get $record time] [dict get $record clock] \
+        [dict get $record v(out)] $bits $vdd $limit]
+puts "valid times in ns: [dict get $result times]"
+puts "errors = [dict get $result errors]"
+puts [format "valid_ns = %.4f" [dict get $result valid_ns]]

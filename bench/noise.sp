@@ -1,0 +1,60 @@
+* cotlatch noise bench
+.include ../spice/cotlatch_core.spice
+.include ../spice/cotlatch.spice
+
+.param vdd=1.8 vcm=1.1
+
+* KLU gives wrong .noise results, so use the sparse solver
+.option sparse
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* clock held low, so the master tracks the preamplifier and the slave loads it
+vclkp clkp_source 0 0.7
+vclkn clkn_source 0 1.1
+rclkp clkp_source clkp 50
+rclkn clkn_source clkn 50
+
+* input through 50 ohm, driven on the inp side
+vinp inp_source 0 dc {vcm} ac 1
+vinn inn_source 0 dc {vcm}
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* code 100000 and no short, through the kit buffers
+vhigh high 0 {vdd}
+xbuf0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbuf1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbuf2 0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbuf3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbuf4 0 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbuf5 high 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+xbufs 0 0 0 vdd vdd short_inputs sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 inp inn clkp clkn iref trim0 trim1 trim2 trim3 trim4 trim5 short_inputs out cotlatch
+cout out 0 10f
+
+.control
+* operating point of the preamplifier and the master tail
+op
+let preamp_cm = (v(xdut.pre_p) + v(xdut.pre_n))/2
+let tail_margin = @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+print preamp_cm tail_margin v(xdut.xcore.xmaster.tail) v(xdut.xcore.xmaster.track) @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmaster.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmaster.xm5.msky130_fd_pr__nfet_01v8[vds]
+
+* low-frequency gains
+ac dec 1 1k 1k
+let preamp_gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
+let master_gain = mag(v(xdut.xcore.master_p) - v(xdut.xcore.master_n))
+print preamp_gain master_gain
+let gain = master_gain
+set gain = "$&gain"
+
+* output noise of the master in track, referred to the input
+noise v(xdut.xcore.master_p, xdut.xcore.master_n) vinp dec 10 1k 100G
+setplot noise2
+let input_mv_rms = 1000*onoise_total/$gain
+print onoise_total input_mv_rms
+.endc
+.end

@@ -1,0 +1,366 @@
+# Comparator measurement helpers
+
+package require Tcl 8.6
+
+namespace eval ::cotlatch::measure {
+    namespace export bisect decisions trim worst read_wrdata
+    namespace ensemble create
+}
+
+# Parse decimal numbers
+#
+# Tcl's own number parser takes hexadecimal, octal and binary forms, NaN and
+# infinities, so a decimal pattern is checked first and scan does the
+# conversion. A value too large for a double is refused like any other
+# garbage.
+namespace eval ::cotlatch::measure {
+    variable decimal {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$}
+}
+
+proc ::cotlatch::measure::Number {value what} {
+    variable decimal
+    if {![regexp $decimal $value]} {
+        return -code error "$what is not a number: \"$value\""
+    }
+    set number [scan $value %g]
+    if {$number == Inf || $number == -Inf} {
+        return -code error "$what is out of range: \"$value\""
+    }
+    return $number
+}
+
+proc ::cotlatch::measure::Numbers {values what} {
+    variable decimal
+    set bad [lsearch -not -regexp $values $decimal]
+    if {$bad >= 0} {
+        Number [lindex $values $bad] "$what $bad"
+    }
+    set numbers [lmap value $values {scan $value %g}]
+    foreach infinite {Inf -Inf} {
+        set bad [lsearch -exact $numbers $infinite]
+        if {$bad >= 0} {
+            Number [lindex $values $bad] "$what $bad"
+        }
+    }
+    return $numbers
+}
+
+proc ::cotlatch::measure::Decide {trial input} {
+    set answer [uplevel #0 [linsert $trial end $input]]
+    if {$answer ne "0" && $answer ne "1"} {
+        return -code error "trial at $input V returned \"$answer\", expected 0 or 1"
+    }
+    return $answer
+}
+
+proc ::cotlatch::measure::bisect {trial low high resolution {max_trials 14}} {
+    set low [Number $low "low end"]
+    set high [Number $high "high end"]
+    set resolution [Number $resolution "resolution"]
+    if {$low >= $high} {
+        return -code error "low end $low V is not below high end $high V"
+    }
+    if {$resolution <= 0} {
+        return -code error "resolution $resolution V is not positive"
+    }
+    if {![string is integer -strict $max_trials] || $max_trials < 2} {
+        return -code error "trial limit \"$max_trials\" is not an integer of 2 or more"
+    }
+
+    # Count halvings before any trial
+    set halvings 0
+    set width [expr {$high - $low}]
+    while {$width > $resolution} {
+        set width [expr {$width / 2.0}]
+        incr halvings
+    }
+    if {$halvings + 2 > $max_trials} {
+        return -code error "resolution $resolution V over [expr {$high - $low}] V\
+                needs [expr {$halvings + 2}] trials, limit is $max_trials"
+    }
+
+    # Check both ends of the bracket
+    if {[Decide $trial $low] != 0} {
+        return -code error "trial at the low end $low V returned 1, expected 0"
+    }
+    if {[Decide $trial $high] != 1} {
+        return -code error "trial at the high end $high V returned 0, expected 1"
+    }
+    set count 2
+
+    # Halve the bracket
+    while {$high - $low > $resolution} {
+        if {$count >= $max_trials} {
+            return -code error "bracket still [expr {$high - $low}] V wide\
+                    after $count trials"
+        }
+        set middle [expr {($low + $high) / 2.0}]
+        incr count
+        if {[Decide $trial $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Value of a sampled record at time t inside segment index-1 to index
+proc ::cotlatch::measure::Interpolate {times values index t} {
+    set t0 [lindex $times $index-1]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values $index-1]
+    set v1 [lindex $values $index]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Valid time of one decision, -1 when never valid
+#
+# The window runs from the sampling edge to the next one. Its end points are
+# interpolated so that a decision is judged on the same piecewise-linear
+# signal the simulator wrote.
+proc ::cotlatch::measure::ValidTime {times out first start stop bit level} {
+    set count [llength $times]
+    set index $first
+    while {$index < $count - 1 && [lindex $times $index] <= $start} {
+        incr index
+    }
+    set points [list $start [Interpolate $times $out [expr {max($index, 1)}] $start]]
+    while {$index < $count && [lindex $times $index] < $stop} {
+        lappend points [lindex $times $index] [lindex $out $index]
+        incr index
+    }
+    if {$stop > $start} {
+        lappend points $stop [Interpolate $times $out [expr {min(max($index, 1), $count - 1)}] $stop]
+    }
+
+    # Find the last point outside the band
+    set last -1
+    set position 0
+    foreach {t v} $points {
+        if {$bit ? $v <= $level : $v >= $level} {
+            set last $position
+        }
+        incr position
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    if {$last == $position - 1} {
+        return -1
+    }
+
+    # Interpolate the final entry into the band
+    lassign [lrange $points [expr {2 * $last}] [expr {2 * $last + 3}]] t0 v0 t1 v1
+    set entry [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    return [expr {$entry - $start}]
+}
+
+proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1e-9}} {
+    set count [llength $times]
+    if {$count == 0} {
+        return -code error "empty record"
+    }
+    if {[llength $clock] != $count || [llength $out] != $count} {
+        return -code error "unequal record lengths: time $count,\
+                clock [llength $clock], out [llength $out]"
+    }
+    set vdd [Number $vdd "vdd"]
+    set limit [Number $limit "limit"]
+    if {$vdd <= 0} {
+        return -code error "vdd $vdd V is not positive"
+    }
+    if {$limit <= 0} {
+        return -code error "limit $limit s is not positive"
+    }
+    if {[llength $edges_expected] == 0} {
+        return -code error "no expected bits"
+    }
+    foreach bit $edges_expected {
+        if {$bit ne "0" && $bit ne "1"} {
+            return -code error "expected bit \"$bit\" is not 0 or 1"
+        }
+    }
+
+    # Check the samples
+    set checked_times [Numbers $times "time sample"]
+    set checked_clock [Numbers $clock "clock sample"]
+    set checked_out [Numbers $out "out sample"]
+    set previous [lindex $checked_times 0]
+    for {set i 1} {$i < $count} {incr i} {
+        set t [lindex $checked_times $i]
+        if {$t <= $previous} {
+            return -code error "time sample $i ($t s) does not increase"
+        }
+        set previous $t
+    }
+
+    # Find the sampling edges
+    set edges {}
+    set edge_index {}
+    for {set i 1} {$i < $count} {incr i} {
+        set c0 [lindex $checked_clock $i-1]
+        set c1 [lindex $checked_clock $i]
+        if {$c0 < 0 && $c1 >= 0} {
+            set t0 [lindex $checked_times $i-1]
+            set t1 [lindex $checked_times $i]
+            lappend edges [expr {$t0 - $c0 * ($t1 - $t0) / ($c1 - $c0)}]
+            lappend edge_index $i
+        }
+    }
+    set wanted [llength $edges_expected]
+    if {[llength $edges] < $wanted} {
+        return -code error "record has [llength $edges] sampling edges,\
+                $wanted expected bits"
+    }
+
+    # Judge each decision
+    set errors 0
+    set valid_times {}
+    set end [lindex $checked_times end]
+    for {set i 0} {$i < $wanted} {incr i} {
+        set bit [lindex $edges_expected $i]
+        set start [lindex $edges $i]
+        set stop [expr {$i + 1 < [llength $edges] ? [lindex $edges $i+1] : $end}]
+        set level [expr {$bit ? 0.9 * $vdd : 0.1 * $vdd}]
+        set valid [ValidTime $checked_times $checked_out [lindex $edge_index $i] \
+                $start $stop $bit $level]
+        if {$valid < 0} {
+            incr errors
+            set valid [expr {$stop - $start}]
+        } elseif {$valid > $limit} {
+            incr errors
+        }
+        lappend valid_times [expr {$valid * 1e9}]
+    }
+
+    return [dict create errors $errors valid_ns [worst $valid_times] \
+            edges [llength $edges] times $valid_times]
+}
+
+proc ::cotlatch::measure::trim {thresholds} {
+    if {[llength $thresholds] != 64} {
+        return -code error "expected 64 thresholds, got [llength $thresholds]"
+    }
+    set values {}
+    set code 0
+    foreach threshold $thresholds {
+        lappend values [Number $threshold "threshold at code $code"]
+        incr code
+    }
+
+    # Centre and spans
+    set centre [expr {([lindex $values 31] + [lindex $values 32]) / 2.0}]
+    set lowest [tcl::mathfunc::min {*}$values]
+    set highest [tcl::mathfunc::max {*}$values]
+
+    # Steps between adjacent codes
+    set steps {}
+    for {set code 1} {$code < 64} {incr code} {
+        lappend steps [expr {[lindex $values $code] - [lindex $values $code-1]}]
+    }
+    set first [lindex $steps 0]
+    set monotonic 1
+    foreach step $steps {
+        if {$step == 0 || ($step > 0) != ($first > 0)} {
+            set monotonic 0
+        }
+    }
+
+    return [dict create \
+            offset_before_mv [expr {abs($centre)}] \
+            span_negative_mv [expr {$centre - $lowest}] \
+            span_positive_mv [expr {$highest - $centre}] \
+            monotonic $monotonic \
+            step_max_mv [worst $steps]]
+}
+
+proc ::cotlatch::measure::worst {values} {
+    if {[llength $values] == 0} {
+        return -code error "no values to pick the worst from"
+    }
+    set largest 0.0
+    set index 0
+    foreach value $values {
+        set magnitude [expr {abs([Number $value "value $index"])}]
+        set largest [expr {max($largest, $magnitude)}]
+        incr index
+    }
+    return $largest
+}
+
+proc ::cotlatch::measure::read_wrdata {path {columns {}}} {
+    if {![file isfile $path]} {
+        return -code error "no wrdata file at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Read the header of vector names
+    set lines [split $text \n]
+    set row 0
+    while {$row < [llength $lines] && [string trim [lindex $lines $row]] eq ""} {
+        incr row
+    }
+    if {$row == [llength $lines]} {
+        return -code error "$path is empty"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines $row]]
+    foreach name $names {
+        if {[regexp {^[-+]?[\d.]} $name]} {
+            return -code error "$path has no header of vector names\
+                    (first line starts with a number)"
+        }
+    }
+
+    # Refuse repeated names
+    #
+    # Complex vectors and a missing wr_singlescale both repeat a name in the
+    # header, and their columns would otherwise be merged silently.
+    set data [dict create]
+    foreach name $names {
+        if {[dict exists $data $name]} {
+            return -code error "$path repeats column \"$name\" in its header"
+        }
+        dict set data $name {}
+    }
+
+    # Read the rows
+    set width [llength $names]
+    set count 0
+    set line_number [expr {$row + 1}]
+    foreach line [lrange $lines $row+1 end] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            return -code error "$path line $line_number has [llength $fields] columns,\
+                    header has $width"
+        }
+        foreach name $names field $fields {
+            dict lappend data $name [Number $field "$path line $line_number column $name"]
+        }
+        incr count
+    }
+    if {$count == 0} {
+        return -code error "$path has a header but no rows"
+    }
+
+    # Pick the requested columns
+    if {[llength $columns] == 0} {
+        return $data
+    }
+    set picked [dict create]
+    foreach name $columns {
+        if {![dict exists $data $name]} {
+            return -code error "$path has no column \"$name\" (has: $names)"
+        }
+        dict set picked $name [dict get $data $name]
+    }
+    return $picked
+}
+
+package provide cotlatch::measure 1.0

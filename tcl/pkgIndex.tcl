@@ -1,0 +1,5 @@
+# Package index for the cotlatch helpers
+
+package ifneeded cotlatch::measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded cotlatch::ngspice 1.0 [list source [file join $dir ngspice.tcl]]
+package ifneeded cotlatch::bench 1.0 [list source [file join $dir bench.tcl]]

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CML to CMOS converter} 0 -620 0 0 0.4 0.4 {}
+T {wire loads are estimates, dropped once the cell is drawn} 0 -580 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 -460 0 0 {name=p3 lab=ibias}
+C {devices/ipin.sym} 0 -430 0 0 {name=p4 lab=inp}
+C {devices/ipin.sym} 0 -400 0 0 {name=p5 lab=inn}
+C {devices/opin.sym} 0 -370 0 0 {name=p6 lab=out}
+T {The first stage mirrors both sides to one node, which swings from rail to rail because
+each side of it turns fully off, so the inverter never sits near its threshold.} 200 -560 0 0 0.25 0.25 {}
+T {input pair, equal gates on both slave outputs} 200 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1 W=4 L=0.15 nf=2}
+C {devices/lab_pin.sym} 320 -410 0 1 {name=l1 lab=left}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l2 lab=inp}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l3 lab=source}
+C {devices/lab_pin.sym} 320 -380 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 0 {name=M2 W=4 L=0.15 nf=2}
+C {devices/lab_pin.sym} 520 -410 0 1 {name=l5 lab=right}
+C {devices/lab_pin.sym} 480 -380 0 0 {name=l6 lab=inn}
+C {devices/lab_pin.sym} 520 -350 0 1 {name=l7 lab=source}
+C {devices/lab_pin.sym} 520 -380 0 1 {name=l8 lab=vss}
+T {tail, 4 times the 25 uA bias line} 700 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -380 0 0 {name=M3 W=8 L=0.5 nf=2}
+C {devices/lab_pin.sym} 820 -410 0 1 {name=l9 lab=source}
+C {devices/lab_pin.sym} 780 -380 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 820 -380 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M4 W=2 L=0.5 nf=1}
+C {devices/lab_pin.sym} 1020 -410 0 1 {name=l13 lab=ibias}
+C {devices/lab_pin.sym} 980 -380 0 0 {name=l14 lab=ibias}
+C {devices/lab_pin.sym} 1020 -350 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1020 -380 0 1 {name=l16 lab=vss}
+T {diode loads} 200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=M5 W=4 L=0.15 nf=2}
+C {devices/lab_pin.sym} 320 -210 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 280 -180 0 0 {name=l18 lab=left}
+C {devices/lab_pin.sym} 320 -150 0 1 {name=l19 lab=left}
+C {devices/lab_pin.sym} 320 -180 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=M6 W=4 L=0.15 nf=2}
+C {devices/lab_pin.sym} 520 -210 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 480 -180 0 0 {name=l22 lab=right}
+C {devices/lab_pin.sym} 520 -150 0 1 {name=l23 lab=right}
+C {devices/lab_pin.sym} 520 -180 0 1 {name=l24 lab=vdd}
+T {mirrors, twice the side current, so the stage slews at 200 uA} 700 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=M7 W=8 L=0.15 nf=2}
+C {devices/lab_pin.sym} 820 -210 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 780 -180 0 0 {name=l26 lab=left}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l27 lab=stage}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -180 0 0 {name=M8 W=8 L=0.15 nf=2}
+C {devices/lab_pin.sym} 1020 -210 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 980 -180 0 0 {name=l30 lab=right}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l31 lab=turn}
+C {devices/lab_pin.sym} 1020 -180 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=M9 W=3 L=0.15 nf=1}
+C {devices/lab_pin.sym} 820 -90 0 1 {name=l33 lab=stage}
+C {devices/lab_pin.sym} 780 -60 0 0 {name=l34 lab=turn}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=M10 W=3 L=0.15 nf=1}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l37 lab=turn}
+C {devices/lab_pin.sym} 980 -60 0 0 {name=l38 lab=turn}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1020 -60 0 1 {name=l40 lab=vss}
+T {inverters, the second sized for a flip-flop D pin and 10 fF} 200 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M11 W=2 L=0.15 nf=1}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l42 lab=stage}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l43 lab=middle}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M12 W=1 L=0.15 nf=1}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l45 lab=middle}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l46 lab=stage}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M13 W=4 L=0.15 nf=2}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l50 lab=middle}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l51 lab=out}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M14 W=2 L=0.15 nf=1}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l53 lab=out}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l54 lab=middle}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l56 lab=vss}
+T {wire loads} 200 300 0 0 0.3 0.3 {}
+C {devices/capa.sym} 300 380 0 0 {name=C1 value=2f}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l57 lab=left}
+C {devices/lab_pin.sym} 300 410 0 1 {name=l58 lab=vss}
+C {devices/capa.sym} 400 380 0 0 {name=C2 value=2f}
+C {devices/lab_pin.sym} 400 350 0 1 {name=l59 lab=right}
+C {devices/lab_pin.sym} 400 410 0 1 {name=l60 lab=vss}
+C {devices/capa.sym} 500 380 0 0 {name=C3 value=2f}
+C {devices/lab_pin.sym} 500 350 0 1 {name=l61 lab=source}
+C {devices/lab_pin.sym} 500 410 0 1 {name=l62 lab=vss}
+C {devices/capa.sym} 600 380 0 0 {name=C4 value=2f}
+C {devices/lab_pin.sym} 600 350 0 1 {name=l63 lab=turn}
+C {devices/lab_pin.sym} 600 410 0 1 {name=l64 lab=vss}
+C {devices/capa.sym} 700 380 0 0 {name=C5 value=2f}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l65 lab=stage}
+C {devices/lab_pin.sym} 700 410 0 1 {name=l66 lab=vss}
+C {devices/capa.sym} 800 380 0 0 {name=C6 value=1f}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l67 lab=middle}
+C {devices/lab_pin.sym} 800 410 0 1 {name=l68 lab=vss}
+C {devices/capa.sym} 900 380 0 0 {name=C7 value=3f}
+C {devices/lab_pin.sym} 900 350 0 1 {name=l69 lab=out}
+C {devices/lab_pin.sym} 900 410 0 1 {name=l70 lab=vss}
+C {devices/capa.sym} 1000 380 0 0 {name=C8 value=2f}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l71 lab=ibias}
+C {devices/lab_pin.sym} 1000 410 0 1 {name=l72 lab=vss}
