@@ -3,6 +3,7 @@
 .include ../spice/cotlatch.spice
 
 .param vdd=1.8 vcm=1.1
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1 short=0
 
 * KLU gives wrong .noise results, so use the sparse solver
 .option sparse
@@ -23,15 +24,8 @@ vinn inn_source 0 dc {vcm}
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-* code 100000 and no short, through the kit buffers
-vhigh high 0 {vdd}
-xbuf0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xbuf1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
-xbuf2 0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
-xbuf3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
-xbuf4 0 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
-xbuf5 high 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
-xbufs 0 0 0 vdd vdd short_inputs sky130_fd_sc_hd__buf_1
+* trim code and short through the kit buffers
+.include fixture/code.sp
 
 xdut vdd 0 inp inn clkp clkn iref trim0 trim1 trim2 trim3 trim4 trim5 short_inputs out cotlatch
 cout out 0 10f
@@ -41,7 +35,7 @@ cout out 0 10f
 op
 let preamp_cm = (v(xdut.pre_p) + v(xdut.pre_n))/2
 let tail_margin = @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-print preamp_cm tail_margin v(xdut.xcore.xmaster.tail) v(xdut.xcore.xmaster.track) @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmaster.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmaster.xm5.msky130_fd_pr__nfet_01v8[vds]
+print preamp_cm tail_margin
 
 * low-frequency gains
 ac dec 1 1k 1k

@@ -3,7 +3,7 @@
 .include ../spice/cotlatch.spice
 
 .param vdd=1.8 vcm=1.1
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 short=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -23,20 +23,7 @@ rinp inp_source inp 50
 rinn inn_source inn 50
 
 * trim code and short through the kit buffers
-vcode0 code0 0 {bit0*vdd}
-vcode1 code1 0 {bit1*vdd}
-vcode2 code2 0 {bit2*vdd}
-vcode3 code3 0 {bit3*vdd}
-vcode4 code4 0 {bit4*vdd}
-vcode5 code5 0 {bit5*vdd}
-vshort short_source 0 0
-xbuf0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xbuf1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
-xbuf2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
-xbuf3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
-xbuf4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
-xbuf5 code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
-xbufs short_source 0 0 vdd vdd short_inputs sky130_fd_sc_hd__buf_1
+.include fixture/code.sp
 
 xdut vdd 0 inp inn clkp clkn iref trim0 trim1 trim2 trim3 trim4 trim5 short_inputs out cotlatch
 cout out 0 10f

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and reviewed a second
+time later against the specification. Each finding below was then taken into the circuit, the
+logic or a bench. The last column names the run that covers it and the figure that run gave at
+tt. Runs at ss_cold and ff_hot come from the same benches in CI. The crossing runs (ss at 85 C, ff
+at 85 C with 1.71 V, and each passive corner against typical transistors) are not run yet, so
+the rows that wait for them are marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by (figure at tt)
+   * - Input transmission gates with bodies at the rails do not conduct at ss, -40 C, 1.71 V and
+       vcm 1.0 V (634 kohm), so the preamplifier gates follow the pins with a 70 ns time constant
+     - critical
+     - Every switch of the input short has its bodies tied to its pin-side terminal. The 24/0.15 um
+       pairs measured 1.33 kohm at ss_cold and vcm 1.0 V in a DC sweep of one pair.
+     - ``decide`` and ``function`` at ss_cold with vcm 1.0 V, ``decide`` at tt with vcm 1.0 and
+       1.2 V (0 errors, latest valid 0.434 ns). Crossing runs of ``decide`` wait.
+   * - A clock gate hides a second rising ``enable``, or an ``enable`` held high recalibrates
+       every 46 cycles
+     - major
+     - No clock gate. The edge detector and reset synchronizer run on the free-running ``clk``; a
+       rising ``enable`` restarts at 100000.
+     - The ``logic`` bench and the reset test are not written yet and stand in the pending list.
+       ``function`` at tt finished in 45 cycles.
+   * - Preamplifier gain and output common mode cannot both hold with the tails fixed from
+       ``iref``
+     - major
+     - Load of 1.35 kohm (``res_high_po``, 1.41 by 4.7 um) and a 40/0.2 um pair.
+     - ``noise`` operating point: gain 4.84, output common mode 1.365 V, master tail margin 0.10 V
+       (ss_cold, vcm 1.2 V: 5.64, 1.255 V, 0.074 V).
+   * - The model's decision-time fit at 100 mV overdrive saturates the master
+     - major
+     - Fit the regeneration time constant on 2 mV and 5 mV, with the fixed delay from 100 mV.
+     - The ``model`` bench is not written yet and stands in the pending list.
+   * - The converter's first-stage low level at ff_hot sits above the inverter threshold
+     - minor
+     - The first stage mirrors both sides onto one node, which each side turns fully off, so it
+       swings rail to rail (0.05 to 1.75 V in the first transient at tt).
+     - ``decide`` at ff_hot and ss_cold with both vcm (0 errors at tt).
+   * - A moving input reaches the inn-side gate one RC later than the inp-side gate during
+       calibration, and a 20 MHz tone of 50 mV peak can bias the held code by two steps
+     - major
+     - The short drives the inn-side gate from the ``inp`` pin through a gate equal to the series
+       gate, so both gates follow ``inp`` with the same time constant. A dummy gate from ``inn`` to
+       the ``inp``-side gate, always open, keeps the loads of both sides equal.
+     - Own row ``offset_calibrated_tone`` of ``calibrate_tone``, at every corner. At ss_cold,
+       where the switches are slowest, it held code 31 with 0.454 mV of offset after trim (tt is
+       run in CI only). The original shorting gate was not simulated with the tone.
+   * - Hold: a large input can change ``out`` 0.65 ns after the ``clk`` edge at ff_hot
+     - minor
+     - Minimum input delay of ``decision`` of 0.6 ns in the flow's constraints.
+     - The flow script is not written yet and stands in the pending list.
+   * - The DAC has no zero code, so code 100000 alone carries half a step
+     - minor
+     - The offset before trim is the mean of the thresholds at codes 31 and 32.
+     - ``calibrate`` at tt: 0.020 mV before trim, 0.483 mV after, on the nominal schematic.
+   * - Trim span margin at ss_cold, where gm is highest
+     - minor
+     - The unit is 1.9 uA from a 13-unit reference on a 25 uA line, since the pair's gm came out
+       higher than planned.
+     - ``trim`` at ss_cold, vcm 1.2 V: span 23.1 mV each way, largest step 0.86 mV.
+   * - Regeneration is slowest at ff_hot, not at ss_cold
+     - minor
+     - The valid-time budget is held at the slowest corner.
+     - ``decide`` latest valid time 0.578 ns at ff_hot, vcm 1.0 V.
+   * - CI time of the calibration runs
+     - minor
+     - Bisection trials reuse one ngspice session per sample through a pipe.
+     - One ``calibrate`` sample at tt took 2 min 44 s.
