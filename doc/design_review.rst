@@ -54,6 +54,27 @@ the rows that wait for them are marked.
      - Own row ``offset_calibrated_tone`` of ``calibrate_tone``, at every corner. At ss_cold,
        where the switches are slowest, it held code 31 with 0.454 mV of offset after trim (tt is
        run in CI only). The original shorting gate was not simulated with the tone.
+   * - The search keeps the highest code whose threshold is below zero, so the calibrated offset
+       is one-sided and up to a whole step, and noise in the votes of the last trials, which no
+       transient shows, can push it past the limit
+     - major
+     - A half-unit sink in the trim DAC goes to ``outn`` while ``short_inputs`` is high and to
+       ``outp`` otherwise, so the search runs half a step below the held threshold and the
+       calibrated offset lies within half a step of zero. Budget: half a step (0.53 mV at ff_hot)
+       plus 0.3 mV from the short. A wrong majority moves the result by at most the margin it was
+       wrong by, so passing 1.5 mV needs five votes of which three are wrong at a margin of
+       0.67 mV: with 0.35 mV rms per vote that is 1.9e-4 for one bit and 1.1e-3 for all six at
+       worst (a hand calculation from the binomial sum, not a simulation).
+     - Rows ``offset_calibrated`` and ``offset_calibrated_fine`` (0.7 mV) over the mismatch
+       samples, figures in the README. The noise per vote is the ``noise`` bench's estimate.
+   * - Whether an ``enable`` already high when reset is released starts a calibration
+     - major
+     - The edge detector's history resets low, so ``enable`` high at reset release counts as a
+       rising edge and gives one calibration, and a reset during a search with ``enable`` high
+       starts it again.
+     - A one-off Icarus run of the RTL with ``enable`` high from the start gave one calibration
+       and ``done``, and one more after each of two later resets; it is not kept as a bench. The
+       ``logic`` bench, which must carry this case, stands in the pending list.
    * - Hold: a large input can change ``out`` 0.65 ns after the ``clk`` edge at ff_hot
      - minor
      - Minimum input delay of ``decision`` of 0.6 ns in the flow's constraints.

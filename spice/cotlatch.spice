@@ -9,7 +9,7 @@ xbias vdd vss iref ipreamp idac imaster islave iconverter cotlatch_bias
 xcore vdd vss inp inn clkp clkn short_inputs ipreamp imaster islave pre_p pre_n qp qn cotlatch_core
 
 * trim into the preamplifier loads
-xdac vdd vss idac trim0 trim1 trim2 trim3 trim4 trim5 pre_p pre_n cotlatch_trim_dac
+xdac vdd vss idac trim0 trim1 trim2 trim3 trim4 trim5 short_inputs pre_p pre_n cotlatch_trim_dac
 
 * output
 xconverter vdd vss iconverter qp qn out cotlatch_converter

@@ -15,16 +15,16 @@ C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=ck_track}
 C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=ck_hold}
 C {devices/opin.sym} 0 -190 0 0 {name=p8 lab=qp}
 C {devices/opin.sym} 0 -160 0 0 {name=p9 lab=qn}
-T {loads, 0.4 V swing at 500 uA} 200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R1 W=1.41 L=2.3 model=res_high_po spiceprefix=X mult=1}
+T {loads 970 ohm at tt, 0.43 V swing at tt, 0.38 V at ff_hot} 200 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R1 W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -270 0 1 {name=l2 lab=qn}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=R2 W=1.41 L=2.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=R2 W=1.41 L=3.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l5 lab=qp}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l6 lab=vss}
-T {track pair, gain about 2 into the loads} 200 -180 0 0 0.3 0.3 {}
+T {track pair, gain 1.9 at tt, 1.6 at ff_hot into the loads} 200 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M1 W=8 L=0.15 nf=2}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l7 lab=qn}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l8 lab=dp}
@@ -35,13 +35,13 @@ C {devices/lab_pin.sym} 520 -130 0 1 {name=l11 lab=qp}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l12 lab=dn}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l13 lab=track}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l14 lab=vss}
-T {cross pair, loop gain about 3 at 250 uA a side} 700 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 W=6 L=0.15 nf=2}
+T {cross pair, loop gain 2.3 at tt, 2.0 at ff_hot, where mismatch must not outweigh it} 700 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 W=16 L=0.15 nf=4}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l15 lab=qn}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l16 lab=qp}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l17 lab=hold}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M4 W=6 L=0.15 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M4 W=16 L=0.15 nf=4}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l19 lab=qp}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l20 lab=qn}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l21 lab=hold}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Trim DAC, 63 unit sinks in binary groups steered to outp or outn} 0 -620 0 0 0.4 0.4 {}
+T {Trim DAC, 63 unit sinks in binary groups steered to outp or outn, and a half unit steered by short_inputs} 0 -620 0 0 0.4 0.4 {}
 T {wire loads are estimates, dropped once the cell is drawn} 0 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
@@ -15,6 +15,7 @@ C {devices/ipin.sym} 0 -370 0 0 {name=p6 lab=trim2}
 C {devices/ipin.sym} 0 -340 0 0 {name=p7 lab=trim3}
 C {devices/ipin.sym} 0 -310 0 0 {name=p8 lab=trim4}
 C {devices/ipin.sym} 0 -280 0 0 {name=p9 lab=trim5}
+C {devices/ipin.sym} 0 -265 0 0 {name=p12 lab=short_inputs}
 C {devices/iopin.sym} 0 -250 0 0 {name=p10 lab=outp}
 C {devices/iopin.sym} 0 -220 0 0 {name=p11 lab=outn}
 T {A set bit sinks its group from outp, which lowers outp and moves the threshold up. Every unit
@@ -224,3 +225,41 @@ C {devices/lab_pin.sym} 1400 -50 0 1 {name=l158 lab=outn}
 C {devices/lab_pin.sym} 1400 10 0 1 {name=l159 lab=vss}
 T {steering pair, 0.42 um up to bit 3, wider for the 30 and 61 uA groups so they stay out of the load's way} 440 -300 0 0 0.25 0.25 {}
 T {complement inverter, minimum size, it only drives two small gates} 840 -300 0 0 0.25 0.25 {}
+T {half unit, two unit sinks in series, steered to outn while the inputs are shorted and to outp otherwise: the search then
+runs half a step below the held threshold, so the calibrated threshold lands within half a step of zero} 200 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=M40 W=0.5 L=2 nf=1}
+C {devices/lab_pin.sym} 320 890 0 1 {name=l160 lab=grouph}
+C {devices/lab_pin.sym} 280 920 0 0 {name=l161 lab=ibias}
+C {devices/lab_pin.sym} 320 950 0 1 {name=l162 lab=halfway}
+C {devices/lab_pin.sym} 320 920 0 1 {name=l163 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=M41 W=0.5 L=2 nf=1}
+C {devices/lab_pin.sym} 320 1010 0 1 {name=l164 lab=halfway}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l165 lab=ibias}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 320 1040 0 1 {name=l167 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 980 0 0 {name=M42 W=0.42 L=0.15 nf=1}
+C {devices/lab_pin.sym} 520 950 0 1 {name=l168 lab=outp}
+C {devices/lab_pin.sym} 480 980 0 0 {name=l169 lab=short_inputs_b}
+C {devices/lab_pin.sym} 520 1010 0 1 {name=l170 lab=grouph}
+C {devices/lab_pin.sym} 520 980 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 980 0 0 {name=M43 W=0.42 L=0.15 nf=1}
+C {devices/lab_pin.sym} 720 950 0 1 {name=l172 lab=outn}
+C {devices/lab_pin.sym} 680 980 0 0 {name=l173 lab=short_inputs}
+C {devices/lab_pin.sym} 720 1010 0 1 {name=l174 lab=grouph}
+C {devices/lab_pin.sym} 720 980 0 1 {name=l175 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 940 0 0 {name=M44 W=0.84 L=0.15 nf=1}
+C {devices/lab_pin.sym} 920 910 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 880 940 0 0 {name=l177 lab=short_inputs}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l178 lab=short_inputs_b}
+C {devices/lab_pin.sym} 920 940 0 1 {name=l179 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=M45 W=0.42 L=0.15 nf=1}
+C {devices/lab_pin.sym} 920 990 0 1 {name=l180 lab=short_inputs_b}
+C {devices/lab_pin.sym} 880 1020 0 0 {name=l181 lab=short_inputs}
+C {devices/lab_pin.sym} 920 1050 0 1 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 920 1020 0 1 {name=l183 lab=vss}
+C {devices/capa.sym} 1100 980 0 0 {name=C16 value=2f}
+C {devices/lab_pin.sym} 1100 950 0 1 {name=l184 lab=grouph}
+C {devices/lab_pin.sym} 1100 1010 0 1 {name=l185 lab=vss}
+C {devices/capa.sym} 1200 980 0 0 {name=C17 value=2f}
+C {devices/lab_pin.sym} 1200 950 0 1 {name=l186 lab=short_inputs_b}
+C {devices/lab_pin.sym} 1200 1010 0 1 {name=l187 lab=vss}
