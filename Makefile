@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test unit signoff clean
+.PHONY: all netlist sim test unit pending signoff clean
 all: netlist rtl
 
 include rtl/rtl.mk
@@ -23,11 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 sim: all
 	signoff sim signoff/cotlatch.toml function --corner tt
 
-# Run the measurement tests, then sign off every configuration
-test: unit signoff
+# Run the measurement tests, print the open items, then sign off every configuration
+test: unit pending signoff
 
 unit:
 	tclsh tests/all.tcl
+
+pending:
+	@echo "open items, from signoff/pending:"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and reviewed a second
-time later against the specification. Each finding below was then taken into the circuit, the
-logic or a bench. The last column names the run that covers it and the figure that run gave at
-tt. Runs at ss_cold and ff_hot come from the same benches in CI. The crossing runs (ss at 85 C, ff
+The findings below come from two readings of the plan against the specification, by hand
+calculation and without simulation: the design review of the plan, and a later list of cases.
+Each was then taken into the circuit, the logic or a bench, or, for a part not built yet, into
+its row of the pending list. The last column names the run that covers it and the figure that
+run gave, at tt unless another corner is named; those figures are from the CI run of 22 December
+2026 unless the row says otherwise. The crossing runs (ss at 85 C, ff
 at 85 C with 1.71 V, and each passive corner against typical transistors) are not run yet, so
 the rows that wait for them are marked.
 
@@ -22,7 +24,7 @@ the rows that wait for them are marked.
      - Every switch of the input short has its bodies tied to its pin-side terminal. The 24/0.15 um
        pairs measured 1.33 kohm at ss_cold and vcm 1.0 V in a DC sweep of one pair.
      - ``decide`` and ``function`` at ss_cold with vcm 1.0 V, ``decide`` at tt with vcm 1.0 and
-       1.2 V (0 errors, latest valid 0.434 ns). Crossing runs of ``decide`` wait.
+       1.2 V (0 errors, latest valid 0.387 ns). Crossing runs of ``decide`` wait.
    * - A clock gate hides a second rising ``enable``, or an ``enable`` held high recalibrates
        every 46 cycles
      - major
@@ -34,8 +36,8 @@ the rows that wait for them are marked.
        ``iref``
      - major
      - Load of 1.35 kohm (``res_high_po``, 1.41 by 4.7 um) and a 40/0.2 um pair.
-     - ``noise`` operating point: gain 4.84, output common mode 1.365 V, master tail margin 0.10 V
-       (ss_cold, vcm 1.2 V: 5.64, 1.255 V, 0.074 V).
+     - ``noise`` operating point at vcm 1.0 V: gain 4.75, output common mode 1.374 V, master tail
+       margin 0.10 V (ss_cold, vcm 1.2 V: 5.64, 1.255 V, 0.073 V; ff_hot, vcm 1.0 V: gain 4.01).
    * - The model's decision-time fit at 100 mV overdrive saturates the master
      - major
      - Fit the regeneration time constant on 2 mV and 5 mV, with the fixed delay from 100 mV.
@@ -51,9 +53,9 @@ the rows that wait for them are marked.
      - The short drives the inn-side gate from the ``inp`` pin through a gate equal to the series
        gate, so both gates follow ``inp`` with the same time constant. A dummy gate from ``inn`` to
        the ``inp``-side gate, always open, keeps the loads of both sides equal.
-     - Own row ``offset_calibrated_tone`` of ``calibrate_tone``, at every corner. At ss_cold,
-       where the switches are slowest, it held code 31 with 0.454 mV of offset after trim (tt is
-       run in CI only). The original shorting gate was not simulated with the tone.
+     - Own row ``offset_calibrated_tone`` of ``calibrate_tone``, at every corner on the nominal
+       schematic: code 31 at each, 0.278 mV after trim at tt and ss_cold, 0.308 mV at ff_hot. The
+       original shorting gate was not simulated with the tone.
    * - The search keeps the highest code whose threshold is below zero, so the calibrated offset
        is one-sided and up to a whole step, and noise in the votes of the last trials, which no
        transient shows, can push it past the limit
@@ -65,8 +67,9 @@ the rows that wait for them are marked.
        wrong by, so passing 1.5 mV needs five votes of which three are wrong at a margin of
        0.67 mV: with 0.35 mV rms per vote that is 1.9e-4 for one bit and 1.1e-3 for all six at
        worst (a hand calculation from the binomial sum, not a simulation).
-     - Rows ``offset_calibrated`` and ``offset_calibrated_fine`` (0.7 mV) over the mismatch
-       samples, figures in the README. The noise per vote is the ``noise`` bench's estimate.
+     - Rows ``offset_calibrated`` and ``offset_calibrated_fine`` (0.7 mV) over 8 mismatch samples
+       a corner: at most 0.493 mV at tt and 0.591 mV over all 24 (ff_hot). The noise per vote is
+       the ``noise`` bench's estimate, 0.257 mV at tt and 0.310 mV at ff_hot.
    * - Whether an ``enable`` already high when reset is released starts a calibration
      - major
      - The edge detector's history resets low, so ``enable`` high at reset release counts as a
@@ -82,7 +85,8 @@ the rows that wait for them are marked.
    * - The DAC has no zero code, so code 100000 alone carries half a step
      - minor
      - The offset before trim is the mean of the thresholds at codes 31 and 32.
-     - ``calibrate`` at tt: 0.020 mV before trim, 0.483 mV after, on the nominal schematic.
+     - ``calibrate`` over 8 mismatch samples at tt: 0.63 to 3.54 mV before trim, at most 0.493 mV
+       after.
    * - Trim span margin at ss_cold, where gm is highest
      - minor
      - The unit is 1.9 uA from a 13-unit reference on a 25 uA line, since the pair's gm came out
@@ -91,8 +95,9 @@ the rows that wait for them are marked.
    * - Regeneration is slowest at ff_hot, not at ss_cold
      - minor
      - The valid-time budget is held at the slowest corner.
-     - ``decide`` latest valid time 0.578 ns at ff_hot, vcm 1.0 V.
+     - ``decide`` latest valid time 0.380 ns at ff_hot, vcm 1.0 V. Since the latch's loop gain was
+       raised (see the design failure notes) ss_cold is the slowest corner, at 0.437 ns.
    * - CI time of the calibration runs
      - minor
      - Bisection trials reuse one ngspice session per sample through a pipe.
-     - One ``calibrate`` sample at tt took 2 min 44 s.
+     - The whole set of rows took 880 s in the CI run on 8 cores.

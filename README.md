@@ -20,31 +20,34 @@ successive-approximation search on a 6-bit trim DAC that injects into the preamp
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated
 wire loads, SPICE upper levels, the logic in ngspice through d_cosim with Icarus). Nothing is
-drawn or extracted yet. Each figure names the bench run that made it, through
-`signoff sim signoff/cotlatch.toml BENCH`; CI repeats every one of them through `signoff run`,
-which writes the full table to `build/signoff/cotlatch/spec/table.md`.
+drawn or extracted yet. The figures are those of the CI run of 22 December 2026 (`make test` in a
+fresh clone, `signoff run signoff/cotlatch.toml`), which writes the full table to
+`build/signoff/cotlatch/spec/table.md`; a single bench runs with
+`signoff sim signoff/cotlatch.toml BENCH --corner tt`. The decide, trim and noise benches run at
+vcm 1.0 and 1.2 V at each corner; the offset rows run 8 fixed-seed mismatch samples at each corner.
 
-| figure | limit | tt | worst over corners | source and run |
+| figure | limit | tt | worst over corners | bench |
 |---|---|---|---|---|
-| function errors at 500 MS/s after calibration | 0 | 0 | | schematic, `function` at tt |
-| calibration cycles from enable to done | 64 | 45 | | schematic, `function` at tt |
-| total power deciding at 500 MS/s | 5 mW | 3.45 mW | | schematic, `function` at tt |
-| decision errors, threshold ±1 mV | 0 | 0 | 0 | schematic, `decide` at every corner, vcm 1.0 and 1.2 V |
-| latest valid time after the sampling edge | 1 ns | 0.434 ns | 0.578 ns (ff_hot) | schematic, `decide` |
-| decision errors at 1 GS/s (stretch) | 0 | 0 | 12 (ss_cold, vcm 1.0 V) | schematic, `decide_fast`, missed |
-| trim span each way | at least 20 mV | 27.0 mV | 23.1 mV (ss_cold) | schematic, `trim` |
-| largest trim step | 1.2 mV | 0.94 mV | 1.05 mV (ff_hot) | schematic, `trim` |
-| trim monotonic | 1 | 1 | 1 | schematic, `trim` |
-| input-referred noise (estimate from .noise) | 0.8 mV | 0.29 mV | 0.353 mV (ff_hot) | schematic, `noise` |
-| offset after calibration, nominal sample | 1.5 mV | 0.483 mV | | schematic, `calibrate` at tt without mismatch |
-| offset after calibration with a 20 MHz tone of 50 mV on each pin | 1.5 mV | | 0.454 mV at ss_cold | schematic, `calibrate_tone` at ss_cold without mismatch |
-| offset before trim, nominal sample | printed | 0.020 mV | | schematic, `calibrate` at tt without mismatch |
+| function errors at 500 MS/s after calibration | 0 | 0 | 0 | `function` |
+| calibration cycles from enable to done | 64 | 45 | 45 | `function` |
+| total power deciding at 500 MS/s | 5 mW | 3.41 mW | (tt only) | `function` |
+| decision errors, threshold ±1 mV | 0 | 0 | 0 | `decide` |
+| latest valid time after the sampling edge | 1 ns | 0.387 ns | 0.437 ns (ss_cold, vcm 1.0 V) | `decide` |
+| decision errors at 1 GS/s (stretch) | 0 | 0 | 12 (ss_cold, vcm 1.0 V), missed | `decide_fast` |
+| trim span each way | at least 20 mV | 27.0 mV | 23.1 mV (ss_cold, vcm 1.2 V) | `trim` |
+| largest trim step | 1.2 mV | 0.94 mV | 1.05 mV (ff_hot, vcm 1.0 V) | `trim` |
+| trim monotonic | 1 | 1 | 1 | `trim` |
+| input-referred noise (estimate from .noise) | 0.8 mV | 0.257 mV | 0.310 mV (ff_hot, vcm 1.0 V) | `noise` |
+| offset after calibration, worst of 8 samples | 1.5 mV (0.7 mV stretch) | 0.493 mV | 0.591 mV (ff_hot) | `calibrate` |
+| offset before trim, worst of 8 samples | printed | 3.54 mV | 4.72 mV (ff_hot) | `calibrate` |
+| offset after calibration with a 20 MHz tone of 50 mV peak on each pin | 1.5 mV (own row) | | 0.308 mV (ff_hot) | `calibrate_tone` |
 
-The offset rows are judged on 8 fixed-seed mismatch samples at tt, ss_cold and ff_hot by
-`signoff run`; their figures are in its table. The noise figure is an estimate: ngspice has no
-periodic noise analysis, so the bench takes the output noise of the preamplifier and the master
-in track, loaded by the slave, over the low-frequency gain. The idle calibration logic adds clock
-power that the flow will report; it is not in the power figure above.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the
+output noise of the preamplifier and the master in track, loaded by the slave, over the
+low-frequency gain. Device noise is absent from the transient benches, so the calibrated offset
+above holds no noise in its votes; `doc/design_review.rst` bounds that part by hand. The idle
+calibration logic adds clock power that the flow will report; it is not in the power figure
+above.
 
 ## Using it
 
@@ -55,12 +58,13 @@ power that the flow will report; it is not in the power figure above.
 | `clkp`, `clkn` | in | CML, 0.7 to 1.1 V each side, 500 MHz; the rising edge of clkp - clkn samples |
 | `iref` | in | 50 uA from a source tied to `vdd` |
 | `trim[5:0]`, `short_inputs` | in | CMOS from the logic |
-| `out` | out | CMOS, 1 when inp - inn is above the threshold, valid from at most 0.6 ns after the sampling edge (schematic, every corner) until the next one |
+| `out` | out | CMOS, 1 when inp - inn is above the threshold, valid from at most 0.44 ns after the sampling edge (schematic, every corner) until the next one |
 
 The logic (`rtl/cotlatch_calibration.sv`) takes `clk` (250 MHz, rising 1.5 ns after every second
 sampling edge), `rst_n`, `enable` and `decision` (from `out`) and drives `trim`, `short_inputs`
 and `done`. A rising `enable` starts a calibration of 45 cycles; `done` stays high until the next
-rising `enable`.
+rising `enable`. While `short_inputs` is high the trim DAC moves the threshold down by half a
+step, so the held code leaves the threshold within half a step of zero.
 
 ## Building and testing
 
@@ -71,7 +75,8 @@ and `signoff`, the sign-off tool of this project. Only SIGNOFF PASS on the last 
     make sim     # the function bench at tt
     make test    # the tcltest suite, then signoff run on each configuration in signoff/
 
-`signoff/pending` lists every row not met yet and every part not built yet, with its reason.
+`signoff/pending` lists every row not met yet and every part not built yet, with its reason;
+`make test` prints it before the sign-off.
 `doc/design_review.rst` keeps the review findings and the runs that cover them, and
 `doc/failures.rst` the design failures met so far.
 
