@@ -5,8 +5,8 @@ The findings below come from two readings of the plan against the specification,
 calculation and without simulation: the design review of the plan, and a later list of cases.
 Each was then taken into the circuit, the logic or a bench, or, for a part not built yet, into
 its row of the pending list. The last column names the run that covers it and the figure that
-run gave, at tt unless another corner is named; those figures are from the CI run of 22 December
-2026 unless the row says otherwise. The crossing runs (ss at 85 C, ff
+run gave, at tt unless another corner is named; those figures are from the schematic, in the CI
+run of 22 December 2026 unless the row says otherwise. Nothing is drawn or modelled yet. The crossing runs (ss at 85 C, ff
 at 85 C with 1.71 V, and each passive corner against typical transistors) are not run yet, so
 the rows that wait for them are marked.
 

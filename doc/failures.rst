@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a design failure met while the circuit was built, with its cause and the fix. The
-runs named are the project's own benches at the corner given.
+runs named are the project's own benches at the corner given, all on the schematic, since
+nothing is drawn or modelled yet.
 
 Master tail out of saturation
 -----------------------------
