@@ -5,9 +5,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := cotlatch_preamp cotlatch_latch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim test unit pending signoff clean
-all: netlist rtl
+.PHONY: all netlist layout sim test unit pending signoff clean
+all: netlist layout rtl
 
 include rtl/rtl.mk
 
@@ -18,6 +20,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw the core cells in Magic
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 # Run the function bench at the typical corner
 sim: all
@@ -40,4 +51,4 @@ signoff: all
 	done
 
 clean:
-	rm -rf build/xschem build/rtl build/signoff
+	rm -rf build/xschem build/layout build/rtl build/signoff

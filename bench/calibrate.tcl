@@ -57,21 +57,26 @@ cotlatch::bench deck $folder/calibrate.sp "cotlatch calibration from reset" \
         [list period $period edge $edge offset 0 shape 1] \
         "$cosim\n$fixture\n$logic\n[pattern 0]"
 set session [cotlatch::ngspice open $folder/calibrate.sp $folder/calibrate.log]
-cotlatch::ngspice command $session "tran 2p 272n 0 5p"
+
+# Stop once done rises, or 64 cycles after enable
+set half [expr {$vdd / 2}]
+cotlatch::ngspice command $session "stop when v(done) > $half\n[cotlatch::bench tran 272n]"
+cotlatch::ngspice command $session "let end_time = time\[length(time) - 1\]\nlet end_done = v(done)\[length(time) - 1\]"
+set end_time [cotlatch::ngspice value $session end_time]
+if {[cotlatch::ngspice value $session end_done] < $half || $end_time > 270.5e-9} {
+    error "calibration had not finished 64 cycles after enable"
+}
 set code 0
 foreach bit {0 1 2 3 4 5} {
-    cotlatch::ngspice command $session "meas tran level$bit find v(trim$bit) at=271n"
-    if {[cotlatch::ngspice value $session level$bit] > $vdd / 2} {
+    cotlatch::ngspice command $session "meas tran level$bit find v(trim$bit) at=[expr {$end_time - 0.1e-9}]"
+    if {[cotlatch::ngspice value $session level$bit] > $half} {
         incr code [expr {1 << $bit}]
     }
 }
-cotlatch::ngspice command $session "meas tran done_level find v(done) at=271n"
-if {[cotlatch::ngspice value $session done_level] < $vdd / 2} {
-    error "calibration had not finished 64 cycles after enable"
-}
+puts [format "done at %.1f ns" [expr {1e9 * $end_time}]]
 
 # Find the clk edge on which the last trial set bit 0, for the tone's phase in run 2
-cotlatch::ngspice command $session "meas tran trial_at when v(trim0)=[expr {$vdd / 2}] rise=last"
+cotlatch::ngspice command $session "meas tran trial_at when v(trim0)=$half rise=last"
 set trial_at [cotlatch::ngspice value $session trial_at]
 set trial_edge [expr {2.5e-9 + 4e-9 * round(($trial_at - 2.5e-9) / 4e-9)}]
 cotlatch::ngspice close $session
@@ -100,7 +105,7 @@ set commands {"alterparam shape=1"}
 foreach {name value} [bits [expr {$code | 1}] 1] {
     lappend commands "alterparam $name=$value"
 }
-lappend commands reset "tran 2p 23n 0 5p"
+lappend commands reset [cotlatch::bench tran 23n]
 set ones 0
 foreach vote {1 2 3 4 5} {
     lappend commands "meas tran vote$vote find v(out) at=[expr {2.5e-9 + 4e-9 * $vote}]"
@@ -116,14 +121,29 @@ if {$repeated != $last_decision} {
 }
 
 # Bisect the thresholds with the short released
-set thresholds {}
-foreach held [list $code 31 32] {
+#
+# The calibrated threshold lies near zero, code 32 about one step per code
+# from it, and code 31 about one step below code 32. A guess that misses
+# only widens the search, so each guess sets the cost, never the result.
+proc threshold {held centre half_width} {
+    global session period edge vdd
     puts "bisecting the threshold at code $held"
     set settings [dict create period $period edge $edge vdd $vdd parameters [list shape 0 {*}[bits $held 0]]]
-    lappend thresholds [cotlatch::measure bisect [list cotlatch::bench trial $session $settings] -0.02 0.02 1e-5]
+    return [cotlatch::measure search [list cotlatch::bench trial $session $settings] $centre $half_width 1e-5]
+}
+set step 0.9e-3
+set after [threshold $code 0 2e-3]
+if {$code == 32} {
+    set high $after
+} else {
+    set high [threshold 32 [expr {$after + (32 - $code) * $step}] 2e-3]
+}
+if {$code == 31} {
+    set low $after
+} else {
+    set low [threshold 31 [expr {$high - $step}] 0.6e-3]
 }
 cotlatch::ngspice close $session
-lassign $thresholds after low high
 puts [format "threshold_mv = %.4f at code %d, %.4f at 31, %.4f at 32" \
         [expr {1000 * $after}] $code [expr {1000 * $low}] [expr {1000 * $high}]]
 puts [format "offset_after_mv = %.4f" [expr {1000 * abs($after)}]]

@@ -1,6 +1,9 @@
 # Decision bench
 #
-# Usage: tclsh bench/decide.tcl RATE, with RATE in samples per second.
+# Usage: tclsh bench/decide.tcl RATE ?LEAD?, with RATE in samples per second and
+# LEAD the time in seconds by which each input change comes before its
+# sampling edge (by default 0.9 of a period, a tenth of a period after the
+# previous edge).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require cotlatch::measure
 package require cotlatch::ngspice
@@ -13,17 +16,24 @@ if {![string is double -strict $rate] || $rate <= 0} {
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set period [expr {1.0 / $rate}]
+set lead [expr {0.9 * $period}]
+if {[llength $argv] > 1} {
+    set lead [lindex $argv 1]
+    if {![string is double -strict $lead] || $lead <= 50e-12 || $lead >= $period} {
+        error "lead \"$lead\" is not a time between 50 ps and one period"
+    }
+}
 set edge 1e-9
 set code {bit0 0 bit1 0 bit2 0 bit3 0 bit4 0 bit5 1 short 0}
 set fixture ".include \$ROOT/bench/fixture/macro.sp\n.include \$ROOT/bench/fixture/code.sp"
 
-# Bisect the threshold at code 100000 to 10 uV
+# Bisect the threshold at code 100000 to 10 uV, starting within 2 mV of zero
 puts "bisecting the threshold at [format %g $rate] samples per second"
 cotlatch::bench deck $folder/trial.sp "cotlatch decision trial" \
         [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 dc 0"
 set session [cotlatch::ngspice open $folder/trial.sp $folder/trial.log]
 set settings [dict create period $period edge $edge vdd $vdd parameters {}]
-set threshold [cotlatch::measure bisect [list cotlatch::bench trial $session $settings] -0.02 0.02 1e-5]
+set threshold [cotlatch::measure search [list cotlatch::bench trial $session $settings] 0 2e-3 1e-5]
 cotlatch::ngspice close $session
 puts [format "threshold_mv = %.4f" [expr {1000 * $threshold}]]
 
@@ -36,10 +46,10 @@ foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }
 
-# Change the input a tenth of a period after each edge, with 50 ps ramps
+# Change each input lead seconds before its edge, with 50 ps ramps
 set points [list 0 [lindex $inputs 0]]
 for {set index 1} {$index < [llength $inputs]} {incr index} {
-    set change [expr {$edge + ($index - 1 + 0.1) * $period}]
+    set change [expr {$edge + $index * $period - $lead}]
     lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
 }
 cotlatch::bench deck $folder/pattern.sp "cotlatch decision pattern" \
@@ -49,7 +59,7 @@ cotlatch::bench deck $folder/pattern.sp "cotlatch decision pattern" \
 puts "deciding [llength $bits] inputs"
 set stop [expr {$edge + [llength $bits] * $period}]
 set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
-cotlatch::ngspice command $session "tran 2p $stop 0 5p\nlet clock = v(clkp) - v(clkn)\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
+cotlatch::ngspice command $session "[cotlatch::bench tran $stop]\nlet clock = v(clkp) - v(clkn)\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
 cotlatch::ngspice close $session
 set record [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
 

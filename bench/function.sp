@@ -44,7 +44,7 @@ vpattern pattern 0 pwl(0 10m
 + 317.2n -50m 317.25n 2.5m)
 
 .control
-tran 2p 321n 0 5p
+tran 10p 321n 0 20p
 meas tran supply_level find v(vdd) at=1n
 let half = supply_level/2
 

@@ -4,9 +4,19 @@ package require Tcl 8.6
 package require cotlatch::ngspice
 
 namespace eval ::cotlatch::bench {
-    namespace export deck trial
+    namespace export deck trial tran
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Transient step and largest step of every bench transient
+    variable step {10p 20p}
+}
+
+# Return a tran command to stop, with the benches' step settings
+proc ::cotlatch::bench::tran {stop} {
+    variable step
+    lassign $step print largest
+    return "tran $print $stop 0 $largest"
 }
 
 # Write a deck around the macro
@@ -31,9 +41,9 @@ proc ::cotlatch::bench::deck {path title parameters body} {
 
 # Decide one static input
 #
-# The input is held for four sampling edges and the output is read just
-# before a fifth, so the decision has had three edges of the same input
-# before it.
+# The input is held for two sampling edges and the output is read just before
+# a third, so the decision read has had one edge of the same input before it.
+# Holding it for four edges gave the same thresholds to 10 uV.
 proc ::cotlatch::bench::trial {session settings offset} {
     set period [dict get $settings period]
     set edge [dict get $settings edge]
@@ -42,9 +52,9 @@ proc ::cotlatch::bench::trial {session settings offset} {
     foreach {name value} [dict get $settings parameters] {
         lappend commands "alterparam $name=$value"
     }
-    set stop [expr {$edge + 4 * $period}]
-    set read [expr {$edge + 3.9 * $period}]
-    lappend commands reset "tran 2p $stop 0 5p" "meas tran level find v(out) at=$read"
+    set stop [expr {$edge + 2 * $period}]
+    set read [expr {$edge + 1.9 * $period}]
+    lappend commands reset [tran $stop] "meas tran level find v(out) at=$read"
     cotlatch::ngspice command $session [join $commands \n]
     set level [cotlatch::ngspice value $session level]
     return [expr {$level > $vdd / 2 ? 1 : 0}]

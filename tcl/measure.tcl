@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::cotlatch::measure {
-    namespace export bisect decisions trim worst read_wrdata
+    namespace export bisect search decisions trim worst read_wrdata
     namespace ensemble create
 }
 
@@ -86,9 +86,62 @@ proc ::cotlatch::measure::bisect {trial low high resolution {max_trials 14}} {
     if {[Decide $trial $high] != 1} {
         return -code error "trial at the high end $high V returned 0, expected 1"
     }
-    set count 2
+    return [Halve $trial $low $high $resolution 2 $max_trials]
+}
 
-    # Halve the bracket
+# Bisect from a guess, widening the bracket until it holds the threshold
+#
+# The bracket starts at centre +- half_width. An end on the wrong side becomes
+# the other end, and the bracket doubles away from it, so a good guess costs
+# two trials fewer than a wide fixed bracket and a poor one still converges.
+proc ::cotlatch::measure::search {trial centre half_width resolution {max_trials 16}} {
+    set centre [Number $centre "centre"]
+    set half_width [Number $half_width "half width"]
+    set resolution [Number $resolution "resolution"]
+    if {$half_width <= 0} {
+        return -code error "half width $half_width V is not positive"
+    }
+    if {$resolution <= 0} {
+        return -code error "resolution $resolution V is not positive"
+    }
+    if {![string is integer -strict $max_trials] || $max_trials < 2} {
+        return -code error "trial limit \"$max_trials\" is not an integer of 2 or more"
+    }
+    set low [expr {$centre - $half_width}]
+    set high [expr {$centre + $half_width}]
+    set width [expr {2.0 * $half_width}]
+
+    # Move the low end down until it decides 0
+    set count 1
+    while {[Decide $trial $low]} {
+        if {$count >= $max_trials} {
+            return -code error "no trial decided 0 down to $low V in $count trials"
+        }
+        set high $low
+        set low [expr {$low - $width}]
+        set width [expr {2.0 * $width}]
+        incr count
+    }
+
+    # Move the high end up until it decides 1, unless the low end moved
+    if {$count > 1} {
+        return [Halve $trial $low $high $resolution $count $max_trials]
+    }
+    incr count
+    while {![Decide $trial $high]} {
+        if {$count >= $max_trials} {
+            return -code error "no trial decided 1 up to $high V in $count trials"
+        }
+        set low $high
+        set high [expr {$high + $width}]
+        set width [expr {2.0 * $width}]
+        incr count
+    }
+    return [Halve $trial $low $high $resolution $count $max_trials]
+}
+
+# Halve a bracket whose ends decide 0 and 1, after count trials
+proc ::cotlatch::measure::Halve {trial low high resolution count max_trials} {
     while {$high - $low > $resolution} {
         if {$count >= $max_trials} {
             return -code error "bracket still [expr {$high - $low}] V wide\

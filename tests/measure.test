@@ -97,6 +97,57 @@ test bisect-2.12 {non-numeric end fails} -body {
     cotlatch::measure bisect {threshold_trial 0} low 0.02 1e-5
 } -returnCodes error -match glob -result {*not a number*}
 
+# Bisection from a guess
+
+test search-1.1 {threshold inside the first bracket found within 10 uV in 11 trials} -body {
+    set ::trials 0
+    set found [cotlatch::measure search {threshold_trial 0.713e-3} 0 2e-3 10e-6]
+    list [near $found 0.713e-3 10e-6] $::trials
+} -result {1 11}
+
+test search-1.2 {threshold above the bracket widens upward} -body {
+    set ::trials 0
+    set found [cotlatch::measure search {threshold_trial 7.31e-3} 0 2e-3 10e-6]
+    list [near $found 7.31e-3 10e-6] [expr {$::trials <= 14}]
+} -result {1 1}
+
+test search-1.3 {threshold below the bracket widens downward} -body {
+    set ::trials 0
+    set found [cotlatch::measure search {threshold_trial -7.31e-3} 0 2e-3 10e-6]
+    list [near $found -7.31e-3 10e-6] [expr {$::trials <= 14}]
+} -result {1 1}
+
+test search-1.4 {guess away from zero agrees with a wide bisection} -body {
+    set ::trials 0
+    set near_guess [cotlatch::measure search {threshold_trial -12.377e-3} -11e-3 2e-3 10e-6]
+    set wide [cotlatch::measure bisect {threshold_trial -12.377e-3} -0.02 0.02 10e-6]
+    list [near $near_guess -12.377e-3 10e-6] [near $wide -12.377e-3 10e-6]
+} -result {1 1}
+
+test search-2.1 {trial that always answers 1 fails at the trial limit} -body {
+    cotlatch::measure search {apply {{input} {return 1}}} 0 2e-3 10e-6 16
+} -returnCodes error -match glob -result {*no trial decided 0*16 trials*}
+
+test search-2.2 {trial that always answers 0 fails at the trial limit} -body {
+    cotlatch::measure search {apply {{input} {return 0}}} 0 2e-3 10e-6 16
+} -returnCodes error -match glob -result {*no trial decided 1*16 trials*}
+
+test search-2.3 {resolution out of reach in the trial limit fails} -body {
+    cotlatch::measure search {threshold_trial 0.713e-3} 0 2e-3 10e-6 10
+} -returnCodes error -match glob -result {*still*wide after 10 trials*}
+
+test search-2.4 {garbage from the trial fails} -body {
+    cotlatch::measure search {apply {{input} {return yes}}} 0 2e-3 10e-6
+} -returnCodes error -match glob -result {*returned "yes"*}
+
+test search-2.5 {zero half width fails} -body {
+    cotlatch::measure search {threshold_trial 0} 0 0 10e-6
+} -returnCodes error -match glob -result {*half width*not positive*}
+
+test search-2.6 {non-numeric centre fails} -body {
+    cotlatch::measure search {threshold_trial 0} centre 2e-3 10e-6
+} -returnCodes error -match glob -result {*centre is not a number*}
+
 # Decisions
 
 # Sample a piecewise-linear waveform given as time and value pairs
