@@ -35,17 +35,42 @@ let measured = v(vdd)
 set supply = "$&measured"
 destroy all
 
-* find the null of code 0 on a coarse sweep
-dc vdiff -60m 60m 1m
-let master = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
-meas dc coarse when master=0
-set guess = "$&coarse"
-set step = "0"
-destroy all
-
-* null the master output for every code, near the last null plus the last step
+* keep the search state in the constants plot, which outlives each op
 let code = 0
-while code < 64
+let x = 0
+let value = 0
+let rising = 1
+let slope = 0
+let previous = 0
+let previousvalue = 0
+let havelow = 0
+let havehigh = 0
+let low = 0
+let high = 0
+let lowvalue = 0
+let highvalue = 0
+let next = 0
+let null = 0
+let lastnull = 0
+let laststep = 0
+let iteration = 0
+let searching = 1
+
+* probe both ends of the input range at code 0 for the sign and the slope
+alter vdiff dc = -0.1
+op
+let lowvalue = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+destroy all
+alter vdiff dc = 0.1
+op
+let highvalue = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+destroy all
+let rising = 2*(highvalue gt lowvalue) - 1
+let slope = abs(highvalue - lowvalue) / 0.2
+echo "trim_probe $&lowvalue $&highvalue"
+
+* null the master output for every code by secant steps from the last null plus the last step
+while code lt 64
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -64,33 +89,85 @@ while code < 64
   alter vcode4 dc = $&level
   let level = b5*$supply
   alter vcode5 dc = $&level
-  let center = $guess + $step
-  let low = center - 3m
-  let high = center + 3m
-  dc vdiff $&low $&high 1m
-  let master = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
-  let last = length(master) - 1
-  let ends = master[0]*master[last]
 
-  * sweep the whole range where the code moved the null out of the window
-  if ends > 0
+  let x = lastnull + laststep
+  let havelow = 0
+  let havehigh = 0
+  let iteration = 0
+  let searching = 1
+  while searching gt 0
+    * apply the input as printed, so the bracket holds exactly the values simulated
+    set text = "$&x"
+    alter vdiff dc = $text
+    op
+    let value = rising * (v(xdut.xcore.master_p) - v(xdut.xcore.master_n))
     destroy all
-    dc vdiff -60m 60m 1m
-    let master = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+    let x = $text
+    let iteration = iteration + 1
+
+    * keep the nearest point on each side of the null
+    if value lt 0
+      let low = x
+      let lowvalue = value
+      let havelow = 1
+    else
+      let high = x
+      let highvalue = value
+      let havehigh = 1
+    end
+
+    * stop once the null is bracketed within 10 uV
+    if havelow * havehigh gt 0
+      if high - low le 10u
+        let searching = 0
+      end
+    end
+    if iteration ge 40
+      echo "trim_unbracketed $&code $&x $&value"
+      let searching = 0
+    end
+
+    * take the secant slope where it is sound and step 2 uV past the predicted null
+    if iteration gt 1
+      if x ne previous
+        let secant = (value - previousvalue) / (x - previous)
+        if secant gt 0
+          let slope = secant
+        end
+      end
+    end
+    let next = x - value/slope - 2u*(2*(value gt 0) - 1)
+
+    * limit a step to 10 mV, where the master output is still far from clipping
+    if abs(next - x) gt 10m
+      let next = x + 10m*(2*(next gt x) - 1)
+    end
+
+    * bisect where the secant leaves the bracket
+    if havelow * havehigh gt 0
+      if next le low
+        let next = (low + high)/2
+      end
+      if next ge high
+        let next = (low + high)/2
+      end
+    end
+    let previous = x
+    let previousvalue = value
+    let x = next
   end
-  meas dc near when master=0
-  let low = near - 0.2m
-  let high = near + 0.2m
-  dc vdiff $&low $&high 0.1m
-  let master = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
-  meas dc null when master=0
-  echo "trim_code $&code $&null"
-  let moved = null - $guess
-  if code > 0
-    set step = "$&moved"
+
+  * interpolate inside the bracket
+  if havelow * havehigh gt 0
+    if high - low le 10u
+      let null = low - lowvalue*(high - low)/(highvalue - lowvalue)
+      echo "trim_code $&code $&null $&iteration"
+      if code gt 0
+        let laststep = null - lastnull
+      end
+      let lastnull = null
+    end
   end
-  set guess = "$&null"
-  destroy all
   let code = code + 1
 end
 .endc

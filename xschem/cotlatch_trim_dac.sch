@@ -21,13 +21,14 @@ C {devices/iopin.sym} 0 -220 0 0 {name=p11 lab=outn}
 T {A set bit sinks its group from outp, which lowers outp and moves the threshold up. Every unit
 lands in one load at every code, so the common mode does not move with the code.} 200 -560 0 0 0.25 0.25 {}
 T {reference, 13 units fed by the 25 uA bias line, so a unit sinks 1.9 uA} 200 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1[12:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1[12:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 280 -380 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l4 lab=vss}
-T {unit sinks, long and narrow for matching at 1.9 uA} 200 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=M10 W=0.5 L=2 nf=1}
+T {unit sinks 1/16 um, deep in strong inversion so that threshold mismatch weighs little. Each unit is sized
+for a current sigma of 0.4 %. The step at the 31 to 32 carry moves by 2 sqrt(63) unit sigmas, 3.2 % of the step} 200 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=M10 W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l10 lab=group0}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l11 lab=ibias}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l12 lab=vss}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 1100 -190 0 1 {name=l31 lab=vss}
 C {devices/capa.sym} 1200 -220 0 0 {name=C7 value=2f}
 C {devices/lab_pin.sym} 1200 -250 0 1 {name=l32 lab=trim0_b}
 C {devices/lab_pin.sym} 1200 -190 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -20 0 0 {name=M15[1:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -20 0 0 {name=M15[1:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l34 lab=group1}
 C {devices/lab_pin.sym} 280 -20 0 0 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 320 10 0 1 {name=l36 lab=vss}
@@ -89,7 +90,7 @@ C {devices/lab_pin.sym} 1100 10 0 1 {name=l55 lab=vss}
 C {devices/capa.sym} 1200 -20 0 0 {name=C8 value=2f}
 C {devices/lab_pin.sym} 1200 -50 0 1 {name=l56 lab=trim1_b}
 C {devices/lab_pin.sym} 1200 10 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=M20[3:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=M20[3:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l58 lab=group2}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l59 lab=ibias}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l60 lab=vss}
@@ -120,7 +121,7 @@ C {devices/lab_pin.sym} 1100 210 0 1 {name=l79 lab=vss}
 C {devices/capa.sym} 1200 180 0 0 {name=C9 value=2f}
 C {devices/lab_pin.sym} 1200 150 0 1 {name=l80 lab=trim2_b}
 C {devices/lab_pin.sym} 1200 210 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=M25[7:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=M25[7:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l82 lab=group3}
 C {devices/lab_pin.sym} 280 380 0 0 {name=l83 lab=ibias}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l84 lab=vss}
@@ -145,13 +146,13 @@ C {devices/lab_pin.sym} 920 390 0 1 {name=l98 lab=trim3_b}
 C {devices/lab_pin.sym} 880 420 0 0 {name=l99 lab=trim3}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 920 420 0 1 {name=l101 lab=vss}
-C {devices/capa.sym} 1100 380 0 0 {name=C4 value=2f}
+C {devices/capa.sym} 1100 380 0 0 {name=C4 value=3f}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l102 lab=group3}
 C {devices/lab_pin.sym} 1100 410 0 1 {name=l103 lab=vss}
 C {devices/capa.sym} 1200 380 0 0 {name=C10 value=2f}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l104 lab=trim3_b}
 C {devices/lab_pin.sym} 1200 410 0 1 {name=l105 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 580 0 0 {name=M30[15:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 580 0 0 {name=M30[15:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l106 lab=group4}
 C {devices/lab_pin.sym} 280 580 0 0 {name=l107 lab=ibias}
 C {devices/lab_pin.sym} 320 610 0 1 {name=l108 lab=vss}
@@ -176,13 +177,13 @@ C {devices/lab_pin.sym} 920 590 0 1 {name=l122 lab=trim4_b}
 C {devices/lab_pin.sym} 880 620 0 0 {name=l123 lab=trim4}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l125 lab=vss}
-C {devices/capa.sym} 1100 580 0 0 {name=C5 value=2f}
+C {devices/capa.sym} 1100 580 0 0 {name=C5 value=5f}
 C {devices/lab_pin.sym} 1100 550 0 1 {name=l126 lab=group4}
 C {devices/lab_pin.sym} 1100 610 0 1 {name=l127 lab=vss}
 C {devices/capa.sym} 1200 580 0 0 {name=C11 value=2f}
 C {devices/lab_pin.sym} 1200 550 0 1 {name=l128 lab=trim4_b}
 C {devices/lab_pin.sym} 1200 610 0 1 {name=l129 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M35[31:0] W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M35[31:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l130 lab=group5}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l131 lab=ibias}
 C {devices/lab_pin.sym} 320 810 0 1 {name=l132 lab=vss}
@@ -207,14 +208,14 @@ C {devices/lab_pin.sym} 920 790 0 1 {name=l146 lab=trim5_b}
 C {devices/lab_pin.sym} 880 820 0 0 {name=l147 lab=trim5}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 1100 780 0 0 {name=C6 value=2f}
+C {devices/capa.sym} 1100 780 0 0 {name=C6 value=10f}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l150 lab=group5}
 C {devices/lab_pin.sym} 1100 810 0 1 {name=l151 lab=vss}
 C {devices/capa.sym} 1200 780 0 0 {name=C12 value=2f}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l152 lab=trim5_b}
 C {devices/lab_pin.sym} 1200 810 0 1 {name=l153 lab=vss}
 T {wire loads} 1300 -300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1400 -220 0 0 {name=C13 value=2f}
+C {devices/capa.sym} 1400 -220 0 0 {name=C13 value=10f}
 C {devices/lab_pin.sym} 1400 -250 0 1 {name=l154 lab=ibias}
 C {devices/lab_pin.sym} 1400 -190 0 1 {name=l155 lab=vss}
 C {devices/capa.sym} 1400 -120 0 0 {name=C14 value=3f}
@@ -227,12 +228,12 @@ T {steering pair, 0.42 um up to bit 3, wider for the 30 and 61 uA groups so they
 T {complement inverter, minimum size, it only drives two small gates} 840 -300 0 0 0.25 0.25 {}
 T {half unit, two unit sinks in series, steered to outn while the inputs are shorted and to outp otherwise: the search then
 runs half a step below the held threshold, so the calibrated threshold lands within half a step of zero} 200 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=M40 W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=M40 W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 890 0 1 {name=l160 lab=grouph}
 C {devices/lab_pin.sym} 280 920 0 0 {name=l161 lab=ibias}
 C {devices/lab_pin.sym} 320 950 0 1 {name=l162 lab=halfway}
 C {devices/lab_pin.sym} 320 920 0 1 {name=l163 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=M41 W=0.5 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=M41 W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 1010 0 1 {name=l164 lab=halfway}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l165 lab=ibias}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l166 lab=vss}
