@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CML D-latch, tracks while ck_track is high, regenerates while ck_hold is high} 0 -520 0 0 0.4 0.4 {}
-T {wire loads are estimates, dropped once the cell is drawn} 0 -480 0 0 0.3 0.3 {}
+T {wiring capacitance comes from the extracted layout} 0 -480 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -340 0 0 {name=p3 lab=ibias}
@@ -80,22 +80,3 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l36 lab=ibias}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l38 lab=vss}
-T {wire loads} 200 220 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 300 0 0 {name=C1 value=4f}
-C {devices/lab_pin.sym} 300 270 0 1 {name=l41 lab=qp}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l42 lab=vss}
-C {devices/capa.sym} 400 300 0 0 {name=C2 value=4f}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l43 lab=qn}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l44 lab=vss}
-C {devices/capa.sym} 500 300 0 0 {name=C3 value=2f}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l45 lab=track}
-C {devices/lab_pin.sym} 500 330 0 1 {name=l46 lab=vss}
-C {devices/capa.sym} 600 300 0 0 {name=C4 value=2f}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l47 lab=hold}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l48 lab=vss}
-C {devices/capa.sym} 700 300 0 0 {name=C5 value=3f}
-C {devices/lab_pin.sym} 700 270 0 1 {name=l49 lab=tail}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l50 lab=vss}
-C {devices/capa.sym} 800 300 0 0 {name=C6 value=2f}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l51 lab=ibias}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l52 lab=vss}
