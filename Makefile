@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUTS := cotlatch_preamp cotlatch_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout sim test unit pending signoff clean
+.PHONY: all netlist layout sim crossings test unit pending signoff clean
 all: netlist layout rtl
 
 include rtl/rtl.mk
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 # Run the function bench at the typical corner
 sim: all
 	signoff sim signoff/cotlatch.toml function --corner tt
+
+# Run each block's shortest benches at the crossing corners, outside CI
+CROSSINGS := ss_hot,ff_hot_low_supply,ff_rc_high,ss_rc_low
+crossings: all
+	signoff sim bench/crossings/cotlatch.toml noise trim decide decide_settling --corner $(CROSSINGS) --at vcm=1.0,1.2 --out build/crossings/cotlatch
+	signoff sim bench/crossings/cotlatch_preamp.toml preamp --corner $(CROSSINGS) --at vcm=1.0,1.2 --out build/crossings/cotlatch_preamp
+	signoff sim bench/crossings/cotlatch_latch.toml latch --corner $(CROSSINGS) --out build/crossings/cotlatch_latch
 
 # Run the measurement tests, print the open items, then sign off every configuration
 test: unit pending signoff

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Preamplifier with calibration input short} 0 -620 0 0 0.4 0.4 {}
-T {wire loads are estimates, dropped once the cell is drawn} 0 -580 0 0 0.3 0.3 {}
+T {wiring capacitance comes from the extracted layout} 0 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -460 0 0 {name=p3 lab=ibias}
@@ -16,70 +16,74 @@ C {devices/opin.sym} 0 -340 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} 0 -310 0 0 {name=p8 lab=outn}
 T {Every switch has its bodies tied to its pin-side terminal, the PMOS in its own n-well and the NMOS in an
 isolated p-well over deep n-well. With bodies at the rails the gates do not conduct at ss, -40 C and vcm 1.0 V.
-24/0.15 pairs give 1.3 kohm there.} 200 -560 0 0 0.25 0.25 {}
-T {series gate, inp side, always closed} 200 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1 W=24 L=0.15 nf=4}
+96/0.15 pairs give 0.3 kohm there.} 200 -560 0 0 0.25 0.25 {}
+T {series gate, inp side, open while shorted} 200 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1 W=96 L=0.15 nf=12}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l1 lab=gp}
-C {devices/lab_pin.sym} 280 -380 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l2 lab=run}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l4 lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=M2 W=24 L=0.15 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=M2 W=96 L=0.15 nf=12}
 C {devices/lab_pin.sym} 520 -410 0 1 {name=l5 lab=inp}
-C {devices/lab_pin.sym} 480 -380 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 480 -380 0 0 {name=l6 lab=calibrate}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 520 -380 0 1 {name=l8 lab=inp}
 T {series gate, inn side, open while shorted} 700 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -380 0 0 {name=M3 W=24 L=0.15 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -380 0 0 {name=M3 W=96 L=0.15 nf=12}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 780 -380 0 0 {name=l10 lab=run}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 820 -380 0 1 {name=l12 lab=inn}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -380 0 0 {name=M4 W=24 L=0.15 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -380 0 0 {name=M4 W=96 L=0.15 nf=12}
 C {devices/lab_pin.sym} 1020 -410 0 1 {name=l13 lab=inn}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l14 lab=calibrate}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l15 lab=gn}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l16 lab=inn}
-T {The short drives the inn-side gate from the inp pin through a gate equal to the series gate, so
-both gates follow inp with the same time constant and a moving input gives no difference between them.} 200 -300 0 0 0.25 0.25 {}
+T {The short opens both series gates and drives both preamplifier gates from the inp pin through two equal
+small gates, so both follow inp with the same time constant and a moving input gives no difference between them.
+The short gates are two thirds of the series gates. Smaller ones would load the signal path less, which must settle
+within half a period at ss, -40 C and vcm 1.0 V, but while shorted the open series gates couple each gate node to
+its own pin through their junctions, so a differential tone at the pins reaches the gates through the short gates'
+resistance: 0.48 mV peak for a 110 mV peak tone at 20 MHz there.} 200 -300 0 0 0.25 0.25 {}
 T {short gate, inp pin to inn-side gate} 200 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=M5 W=24 L=0.15 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=M5 W=64 L=0.15 nf=8}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l17 lab=gn}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l18 lab=calibrate}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l19 lab=inp}
 C {devices/lab_pin.sym} 320 -160 0 1 {name=l20 lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=M6 W=24 L=0.15 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=M6 W=64 L=0.15 nf=8}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 480 -160 0 0 {name=l22 lab=run}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 520 -160 0 1 {name=l24 lab=inp}
-T {dummy short gate, inn pin to inp-side gate, always open, matches the loads of both sides} 700 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=M7 W=24 L=0.15 nf=4}
+T {short gate, inp pin to inp-side gate} 700 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=M7 W=64 L=0.15 nf=8}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l25 lab=gp}
-C {devices/lab_pin.sym} 780 -160 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l27 lab=inn}
-C {devices/lab_pin.sym} 820 -160 0 1 {name=l28 lab=inn}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -160 0 0 {name=M8 W=24 L=0.15 nf=4}
-C {devices/lab_pin.sym} 1020 -190 0 1 {name=l29 lab=inn}
-C {devices/lab_pin.sym} 980 -160 0 0 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 780 -160 0 0 {name=l26 lab=calibrate}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l27 lab=inp}
+C {devices/lab_pin.sym} 820 -160 0 1 {name=l28 lab=inp}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -160 0 0 {name=M8 W=64 L=0.15 nf=8}
+C {devices/lab_pin.sym} 1020 -190 0 1 {name=l29 lab=inp}
+C {devices/lab_pin.sym} 980 -160 0 0 {name=l30 lab=run}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l31 lab=gp}
-C {devices/lab_pin.sym} 1020 -160 0 1 {name=l32 lab=inn}
-T {control inverters} 1200 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -410 0 0 {name=M9 W=2 L=0.15 nf=1}
+C {devices/lab_pin.sym} 1020 -160 0 1 {name=l32 lab=inp}
+T {control inverters, sized for the series gates of 96 um on each output} 1200 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -410 0 0 {name=M9 W=4 L=0.15 nf=2}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1280 -410 0 0 {name=l34 lab=short_inputs}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=l35 lab=run}
 C {devices/lab_pin.sym} 1320 -410 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -330 0 0 {name=M10 W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -330 0 0 {name=M10 W=2 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1320 -360 0 1 {name=l37 lab=run}
 C {devices/lab_pin.sym} 1280 -330 0 0 {name=l38 lab=short_inputs}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -410 0 0 {name=M11 W=4 L=0.15 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -410 0 0 {name=M11 W=8 L=0.15 nf=2}
 C {devices/lab_pin.sym} 1520 -440 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1480 -410 0 0 {name=l42 lab=run}
 C {devices/lab_pin.sym} 1520 -380 0 1 {name=l43 lab=calibrate}
 C {devices/lab_pin.sym} 1520 -410 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -330 0 0 {name=M12 W=2 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -330 0 0 {name=M12 W=4 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1520 -360 0 1 {name=l45 lab=calibrate}
 C {devices/lab_pin.sym} 1480 -330 0 0 {name=l46 lab=run}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l47 lab=vss}
@@ -115,28 +119,3 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l67 lab=ibias}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l68 lab=ibias}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l70 lab=vss}
-T {wire loads} 200 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 380 0 0 {name=C1 value=5f}
-C {devices/lab_pin.sym} 300 350 0 1 {name=l71 lab=gp}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l72 lab=vss}
-C {devices/capa.sym} 400 380 0 0 {name=C2 value=5f}
-C {devices/lab_pin.sym} 400 350 0 1 {name=l73 lab=gn}
-C {devices/lab_pin.sym} 400 410 0 1 {name=l74 lab=vss}
-C {devices/capa.sym} 500 380 0 0 {name=C3 value=8f}
-C {devices/lab_pin.sym} 500 350 0 1 {name=l75 lab=outp}
-C {devices/lab_pin.sym} 500 410 0 1 {name=l76 lab=vss}
-C {devices/capa.sym} 600 380 0 0 {name=C4 value=8f}
-C {devices/lab_pin.sym} 600 350 0 1 {name=l77 lab=outn}
-C {devices/lab_pin.sym} 600 410 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 700 380 0 0 {name=C5 value=4f}
-C {devices/lab_pin.sym} 700 350 0 1 {name=l79 lab=source}
-C {devices/lab_pin.sym} 700 410 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} 800 380 0 0 {name=C6 value=5f}
-C {devices/lab_pin.sym} 800 350 0 1 {name=l81 lab=run}
-C {devices/lab_pin.sym} 800 410 0 1 {name=l82 lab=vss}
-C {devices/capa.sym} 900 380 0 0 {name=C7 value=5f}
-C {devices/lab_pin.sym} 900 350 0 1 {name=l83 lab=calibrate}
-C {devices/lab_pin.sym} 900 410 0 1 {name=l84 lab=vss}
-C {devices/capa.sym} 1000 380 0 0 {name=C8 value=2f}
-C {devices/lab_pin.sym} 1000 350 0 1 {name=l85 lab=ibias}
-C {devices/lab_pin.sym} 1000 410 0 1 {name=l86 lab=vss}
