@@ -21,14 +21,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-# Draw the core cells in Magic
-layout: $(LAYOUTS:%=build/layout/%.gds)
+# Draw the core cells in Magic, and extract them for simulation
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl
+	@rm -f $@
+	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl >$*.extract.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(@D)/$*.extract.log; echo "magic extracted no netlist for $*"; exit 1; }
 
 # Run the function bench at the typical corner
 sim: all

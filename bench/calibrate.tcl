@@ -5,6 +5,12 @@
 # of 50 mV peak on each pin on top of it. Run 2 holds the final code through
 # the kit buffers, repeats the last search trial, and bisects the threshold
 # at the final code and at codes 31 and 32.
+#
+# Both runs must see the same mismatch sample. The preamplifier output,
+# averaged over the last trial's votes, is compared between them: one sample
+# repeats it to microvolts, while two samples differ by millivolts. The votes
+# themselves may differ where the trial sits within a few microvolts of the
+# threshold.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require cotlatch::measure
 package require cotlatch::ngspice
@@ -79,6 +85,14 @@ puts [format "done at %.1f ns" [expr {1e9 * $end_time}]]
 cotlatch::ngspice command $session "meas tran trial_at when v(trim0)=$half rise=last"
 set trial_at [cotlatch::ngspice value $session trial_at]
 set trial_edge [expr {2.5e-9 + 4e-9 * round(($trial_at - 2.5e-9) / 4e-9)}]
+
+# Average the preamplifier output over the last trial
+proc trial_preamp {session from} {
+    cotlatch::ngspice command $session "let preamp_out = v(xdut.pre_p) - v(xdut.pre_n)
+        meas tran trial_preamp avg preamp_out from=[expr {$from + 2e-9}] to=[expr {$from + 20e-9}]"
+    return [cotlatch::ngspice value $session trial_preamp]
+}
+set preamp_run1 [trial_preamp $session $trial_edge]
 cotlatch::ngspice close $session
 puts "code = $code"
 set last_decision [expr {$code & 1}]
@@ -114,10 +128,15 @@ cotlatch::ngspice command $session [join $commands \n]
 foreach vote {1 2 3 4 5} {
     incr ones [expr {[cotlatch::ngspice value $session vote$vote] > $vdd / 2}]
 }
-set repeated [expr {$ones >= 3}]
+set preamp_run2 [trial_preamp $session 2.5e-9]
 puts "repeated trial: $ones of 5 votes high, run 1 kept bit 0 = $last_decision"
-if {$repeated != $last_decision} {
-    error "run 2 decided the last trial differently from run 1, so the two runs do not see the same sample"
+puts [format "preamplifier output over the trial: %.4f mV in run 1, %.4f mV in run 2" \
+        [expr {1000 * $preamp_run1}] [expr {1000 * $preamp_run2}]]
+if {abs($preamp_run2 - $preamp_run1) > 0.2e-3} {
+    error "the preamplifier output of the last trial differs between the runs, so they do not see the same sample"
+}
+if {($ones >= 3) != $last_decision} {
+    puts "the last trial was marginal: its votes changed between the runs"
 }
 
 # Bisect the thresholds with the short released

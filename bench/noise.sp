@@ -31,11 +31,10 @@ xdut vdd 0 inp inn clkp clkn iref trim0 trim1 trim2 trim3 trim4 trim5 short_inpu
 cout out 0 10f
 
 .control
-* operating point of the preamplifier and the master tail
+* operating point of the preamplifier
 op
 let preamp_cm = (v(xdut.pre_p) + v(xdut.pre_n))/2
-let tail_margin = @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmaster.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-print preamp_cm tail_margin
+print preamp_cm
 
 * low-frequency gains
 ac dec 1 1k 1k

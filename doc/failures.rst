@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a design failure met while the circuit was built, with its cause and the fix. The
-runs named are the project's own benches at the corner given, all on the schematic, since
-nothing is drawn or modelled yet.
+runs named are the project's own benches at the corner given. Each entry says whether a figure
+came from the schematic or from the extracted layout of the preamplifier and the latch.
 
 Master tail out of saturation
 -----------------------------
@@ -52,3 +52,78 @@ went from 1.6 to 1.9 at tt. ``calibrate`` at ff_hot, samples 1 and 2, with the h
 the trim DAC also in place, then held codes 29 and 32 with 0.35 mV and 0.30 mV after trim (2.48
 mV before trim in sample 2), and ``decide`` at tt gave 0 errors with a latest valid time of
 0.387 ns.
+
+Input that moves half a period before the edge
+----------------------------------------------
+
+A decide pattern whose inputs moved 1 ns before the sampling edge (``decide_settling``) gave 12
+errors of 24 at ss_cold with vcm 1.0 V on the schematic, every one a 1 mV test after 50 mV of the
+other sign. Probing one of them, the preamplifier gates still held +0.62 mV at the edge where
+they needed -0.39 mV, and the master held +8.7 mV. An AC run put the gate-node pole at 636 MHz
+(0.25 ns): about 1.1 kohm of switch resistance into 225 fF, of which the switches themselves gave
+close to half.
+
+First attempt: the eight switches of the short were widened from 24 to 64 um. The gate-node pole
+moved to 985 MHz and ``decide_settling`` gave 0 errors at every corner and both common modes on
+the schematic; ``decide_fast`` at ss_cold gave 0 errors too.
+
+Second attempt, the same circuit with the preamplifier drawn: the extracted gate nodes carried
+63 fF of wiring each, 47 fF of it from the switch fingers' straps to inp and inn, and
+``decide_settling`` at ss_cold, vcm 1.0 V gave 6 errors. Removing the two off switches from each
+gate node (the short gate and the always-open dummy) raised the schematic pole from 990 to
+1319 MHz, so most of the load came from switches that carry no signal.
+
+Third attempt: the series gates became switched 96 um gates, and the short now drives both
+preamplifier gates from inp through two equal 16 um gates, so no dummy is needed. With the
+wiring of the first layout added as capacitors, the pole was 1317 MHz. The ``calibrate_tone``
+run then held code 30 at ss_cold, 0.97 mV from zero: while shorted, the open series gates couple
+each gate node to its own pin, so the differential tone reached the gates through the short
+gates' resistance, 1.87 mV peak with 16 um and 0.94 mV with 32 um.
+
+Fix: short gates of 64 um, two thirds of the series gates (0.48 mV of tone at the gates), and a
+redrawn short whose finger straps keep gate-node and pin metal apart (43 fF on each gate node).
+On the schematic ``calibrate_tone`` held code 31 at every corner (at most 0.28 mV) and
+``decide_settling`` gave 0 errors at every corner and both common modes. With the preamplifier
+and the latch extracted, the CI run gave the same: code 31 and at most 0.285 mV with the tone,
+0 errors in ``decide_settling`` and ``decide_fast`` everywhere, and 0 errors at ss_cold, vcm
+1.0 V in a one-off run whose input moved 0.85 ns before the edge (12 errors at 0.8 ns).
+
+Trim step at the major carry under mismatch
+-------------------------------------------
+
+With mismatch the step from code 31 to 32 ranged from 0.81 to 1.34 mV over 8 samples at each
+corner, and 6 of the 24 exceeded 1.2 mV (trim bench with mismatch, schematic). A Monte-Carlo run
+of the unit sinks gave a current sigma of 3.6 to 4.3 %, and the carry moves 63 units, so its
+sigma is about 2 sqrt(63) times the unit's.
+
+Fix: unit sinks of 1 by 16 um, deep in strong inversion at about 1.08 V of gate drive, with
+0.35 to 0.47 % sigma. The largest step over the same 24 samples is 1.009 mV (ff_hot, vcm 1.2 V,
+schematic), and 0.990 mV in the CI run with the core extracted.
+
+Mismatch of merged devices
+--------------------------
+
+The first CI run with the drawn cells simulated from the project's own extraction, which merges
+the fingers of each device into one kit device with ``m``, gave offsets before trim of up to
+11.8 mV, against 4.7 mV on the schematic. The kit's models divide the mismatch sigma by the
+square root of ``mult``, not ``m``: a one-off run of one 5 um finger over 12 seeds gave a current
+sigma of 7.8 % both with ``m=8`` and with no multiplier, and 2.8 % with ``m=8 mult=8``. Each
+merged device therefore drew the mismatch of a single finger.
+
+Fix: the extraction writes ``mult`` beside ``m``. The next ``calibrate`` run gave at most
+7.29 mV before trim (ff_hot) and 0.379 mV after.
+
+A marginal last trial in the calibration bench
+----------------------------------------------
+
+In the same run, ``calibrate`` at ff_hot, sample 1, stopped with the error that its two runs did
+not see the same sample: run 1 kept bit 0 at code 33 with all five votes high, and run 2 gave
+all five low. The preamplifier output over the trial was -9.6945 mV in run 1 and -9.6944 mV in
+run 2, so the sample was the same; the master's threshold at that code lay within microvolts of
+that output, and the history of the votes before the trial decided them. The bench had compared
+the decisions, which such a trial cannot repeat.
+
+Fix: the bench compares the preamplifier output averaged over the trial, which two samples set
+millivolts apart, and fails when the runs differ by more than 0.2 mV; a changed vote is printed
+as a marginal trial. Rerun with that change, on the same netlist, the sample held code 33 with
+0.551 mV after trim.
