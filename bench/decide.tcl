@@ -1,7 +1,7 @@
 # Decision bench
 #
-# Usage: tclsh bench/decide.tcl RATE ?LEAD?, with RATE in samples per second and
-# LEAD the time in seconds by which each input change comes before its
+# Usage: tclsh bench/decide.tcl RATE ?ADVANCE?, with RATE in samples per second and
+# ADVANCE the time in seconds by which each input change comes before its
 # sampling edge (by default 0.9 of a period, a tenth of a period after the
 # previous edge).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
@@ -16,11 +16,11 @@ if {![string is double -strict $rate] || $rate <= 0} {
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set period [expr {1.0 / $rate}]
-set lead [expr {0.9 * $period}]
+set advance [expr {0.9 * $period}]
 if {[llength $argv] > 1} {
-    set lead [lindex $argv 1]
-    if {![string is double -strict $lead] || $lead <= 50e-12 || $lead >= $period} {
-        error "lead \"$lead\" is not a time between 50 ps and one period"
+    set advance [lindex $argv 1]
+    if {![string is double -strict $advance] || $advance <= 50e-12 || $advance >= $period} {
+        error "advance \"$advance\" is not a time between 50 ps and one period"
     }
 }
 set edge 1e-9
@@ -46,10 +46,10 @@ foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }
 
-# Change each input lead seconds before its edge, with 50 ps ramps
+# Change each input the advance before its edge, with 50 ps ramps
 set points [list 0 [lindex $inputs 0]]
 for {set index 1} {$index < [llength $inputs]} {incr index} {
-    set change [expr {$edge + $index * $period - $lead}]
+    set change [expr {$edge + $index * $period - $advance}]
     lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
 }
 cotlatch::bench deck $folder/pattern.sp "cotlatch decision pattern" \

@@ -61,7 +61,7 @@ transistor corner), with every row met; `doc/crossings.rst` has those figures.
 An input must have moved to its new value by 0.85 ns before the sampling edge. The
 `decide_settling` bench, with the input moving 0.85 ns before each edge, gave 0 errors at
 ss_cold with vcm 1.0 V, the slowest case, and 12 errors with 0.8 ns; at tt and ff_hot 0.7 ns
-still gave 0 errors (extracted core, single runs of that bench with its lead changed). CI holds
+still gave 0 errors (extracted core, single runs of that bench with its advance changed). CI holds
 the case at 1 ns, half a period at 500 MS/s, at every corner and both common modes.
 
 ### Drawn cells
