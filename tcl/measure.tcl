@@ -45,6 +45,20 @@ proc ::cotlatch::measure::Numbers {values what} {
     return $numbers
 }
 
+proc ::cotlatch::measure::Positive {value what unit} {
+    set number [Number $value $what]
+    if {$number <= 0} {
+        return -code error "$what $number $unit is not positive"
+    }
+    return $number
+}
+
+proc ::cotlatch::measure::TrialLimit {max_trials} {
+    if {![string is integer -strict $max_trials] || $max_trials < 2} {
+        return -code error "trial limit \"$max_trials\" is not an integer of 2 or more"
+    }
+}
+
 proc ::cotlatch::measure::Decide {trial input} {
     set answer [uplevel #0 [linsert $trial end $input]]
     if {$answer ne "0" && $answer ne "1"} {
@@ -56,16 +70,11 @@ proc ::cotlatch::measure::Decide {trial input} {
 proc ::cotlatch::measure::bisect {trial low high resolution {max_trials 14}} {
     set low [Number $low "low end"]
     set high [Number $high "high end"]
-    set resolution [Number $resolution "resolution"]
+    set resolution [Positive $resolution "resolution" V]
     if {$low >= $high} {
         return -code error "low end $low V is not below high end $high V"
     }
-    if {$resolution <= 0} {
-        return -code error "resolution $resolution V is not positive"
-    }
-    if {![string is integer -strict $max_trials] || $max_trials < 2} {
-        return -code error "trial limit \"$max_trials\" is not an integer of 2 or more"
-    }
+    TrialLimit $max_trials
 
     # Count halvings before any trial
     set halvings 0
@@ -92,21 +101,13 @@ proc ::cotlatch::measure::bisect {trial low high resolution {max_trials 14}} {
 # Bisect from a guess, widening the bracket until it holds the threshold
 #
 # The bracket starts at centre +- half_width. An end on the wrong side becomes
-# the other end, and the bracket doubles away from it, so a good guess costs
-# two trials fewer than a wide fixed bracket and a poor one still converges.
+# the other end, and the bracket doubles away from it, so a good guess saves the
+# trials of a wide fixed bracket and a poor one still converges.
 proc ::cotlatch::measure::search {trial centre half_width resolution {max_trials 16}} {
     set centre [Number $centre "centre"]
-    set half_width [Number $half_width "half width"]
-    set resolution [Number $resolution "resolution"]
-    if {$half_width <= 0} {
-        return -code error "half width $half_width V is not positive"
-    }
-    if {$resolution <= 0} {
-        return -code error "resolution $resolution V is not positive"
-    }
-    if {![string is integer -strict $max_trials] || $max_trials < 2} {
-        return -code error "trial limit \"$max_trials\" is not an integer of 2 or more"
-    }
+    set half_width [Positive $half_width "half width" V]
+    set resolution [Positive $resolution "resolution" V]
+    TrialLimit $max_trials
     set low [expr {$centre - $half_width}]
     set high [expr {$centre + $half_width}]
     set width [expr {2.0 * $half_width}]
@@ -218,14 +219,8 @@ proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1
         return -code error "unequal record lengths: time $count,\
                 clock [llength $clock], out [llength $out]"
     }
-    set vdd [Number $vdd "vdd"]
-    set limit [Number $limit "limit"]
-    if {$vdd <= 0} {
-        return -code error "vdd $vdd V is not positive"
-    }
-    if {$limit <= 0} {
-        return -code error "limit $limit s is not positive"
-    }
+    set vdd [Positive $vdd "vdd" V]
+    set limit [Positive $limit "limit" s]
     if {[llength $edges_expected] == 0} {
         return -code error "no expected bits"
     }
