@@ -136,7 +136,8 @@ the last line of `signoff run` is signed off; SIGNOFF OPEN means that what faile
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
 run named above, on commit 35ed64b, took 57.5 minutes of user and 1.0 minute of system CPU time,
-8 min 18 s of wall time on 8 cores, so a 2-core machine needs about half an hour.
+8 min 18 s of wall time on 8 cores; on 2 cores that CPU time would take about half an hour
+(an estimate, not a run on such a machine).
 
 `signoff/pending` lists every row not met yet and every part not built yet, with its reason;
 `make test` prints it before the sign-off. `doc/design_review.rst` keeps the review findings and
