@@ -8,7 +8,7 @@ namespace eval ::cotlatch::bench {
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Transient step and largest step of every bench transient
+    # Transient step and largest step of the command benches, as in bench/function.sp
     variable step {10p 20p}
 }
 
