@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::cotlatch::measure {
-    namespace export bisect search decisions trim worst read_wrdata
+    namespace export bisect search decisions delays trim worst read_wrdata
     namespace ensemble create
 }
 
@@ -210,6 +210,23 @@ proc ::cotlatch::measure::ValidTime {times out first start stop bit level} {
     return [expr {$entry - $start}]
 }
 
+# Rising zero crossings of the differential clock, and the sample after each
+proc ::cotlatch::measure::Edges {times clock} {
+    set edges {}
+    set edge_index {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set c0 [lindex $clock $i-1]
+        set c1 [lindex $clock $i]
+        if {$c0 < 0 && $c1 >= 0} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            lappend edges [expr {$t0 - $c0 * ($t1 - $t0) / ($c1 - $c0)}]
+            lappend edge_index $i
+        }
+    }
+    return [list $edges $edge_index]
+}
+
 proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1e-9}} {
     set count [llength $times]
     if {$count == 0} {
@@ -244,18 +261,7 @@ proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1
     }
 
     # Find the sampling edges
-    set edges {}
-    set edge_index {}
-    for {set i 1} {$i < $count} {incr i} {
-        set c0 [lindex $checked_clock $i-1]
-        set c1 [lindex $checked_clock $i]
-        if {$c0 < 0 && $c1 >= 0} {
-            set t0 [lindex $checked_times $i-1]
-            set t1 [lindex $checked_times $i]
-            lappend edges [expr {$t0 - $c0 * ($t1 - $t0) / ($c1 - $c0)}]
-            lappend edge_index $i
-        }
-    }
+    lassign [Edges $checked_times $checked_clock] edges edge_index
     set wanted [llength $edges_expected]
     if {[llength $edges] < $wanted} {
         return -code error "record has [llength $edges] sampling edges,\
@@ -284,6 +290,68 @@ proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1
 
     return [dict create errors $errors valid_ns [worst $valid_times] \
             edges [llength $edges] times $valid_times]
+}
+
+# Delay from each sampling edge to the output's crossing of half the supply
+#
+# The first crossing in the expected direction after the edge and before the
+# next edge counts. A decision with no such crossing is an error, because the
+# fits that use these delays need every one of them. A decision expected as
+# "-" is not timed, and gives "-".
+proc ::cotlatch::measure::delays {times clock out edges_expected vdd} {
+    set count [llength $times]
+    if {$count == 0} {
+        return -code error "empty record"
+    }
+    if {[llength $clock] != $count || [llength $out] != $count} {
+        return -code error "unequal record lengths: time $count,\
+                clock [llength $clock], out [llength $out]"
+    }
+    set half [expr {[Positive $vdd "vdd" V] / 2.0}]
+    set checked_times [Numbers $times "time sample"]
+    set checked_out [Numbers $out "out sample"]
+    lassign [Edges $checked_times [Numbers $clock "clock sample"]] edges edge_index
+    if {[llength $edges] < [llength $edges_expected]} {
+        return -code error "record has [llength $edges] sampling edges,\
+                [llength $edges_expected] expected bits"
+    }
+
+    # Find each crossing
+    set result {}
+    set end [lindex $checked_times end]
+    foreach bit $edges_expected start $edges index $edge_index next [lrange $edges 1 end] {
+        if {$bit eq ""} {
+            break
+        }
+        if {$bit eq "-"} {
+            lappend result -
+            continue
+        }
+        if {$bit ne "0" && $bit ne "1"} {
+            return -code error "expected bit \"$bit\" is not 0, 1 or -"
+        }
+        set stop [expr {$next eq "" ? $end : $next}]
+        set delay ""
+        for {set i $index} {$i < $count && [lindex $checked_times $i-1] < $stop} {incr i} {
+            set v0 [expr {[lindex $checked_out $i-1] - $half}]
+            set v1 [expr {[lindex $checked_out $i] - $half}]
+            if {$bit ? ($v0 < 0 && $v1 >= 0) : ($v0 > 0 && $v1 <= 0)} {
+                set t0 [lindex $checked_times $i-1]
+                set t1 [lindex $checked_times $i]
+                set crossing [expr {$t0 - $v0 * ($t1 - $t0) / ($v1 - $v0)}]
+                if {$crossing >= $start && $crossing < $stop} {
+                    set delay [expr {$crossing - $start}]
+                    break
+                }
+            }
+        }
+        if {$delay eq ""} {
+            return -code error "output does not reach [expr {$bit ? "1" : "0"}]\
+                    between the sampling edges at $start s and $stop s"
+        }
+        lappend result $delay
+    }
+    return $result
 }
 
 proc ::cotlatch::measure::trim {thresholds} {

@@ -340,6 +340,47 @@ test decisions-2.8 {non-positive vdd fails} -body {
     cotlatch::measure decisions $times $clock $out $bits -1.8
 } -returnCodes error -match glob -result {*not positive*}
 
+# Delays
+
+set toggling {1 0 1 0 1 0}
+set toggled [pwl [out_corners $toggling {0.3e-9 0.5e-9 0.2e-9 0.4e-9 0.25e-9 0.35e-9} 1.8] $times]
+
+test delays-1.1 {half-supply crossings 40 ps before the 90 % points} -body {
+    set result [cotlatch::measure delays $times $clock $toggled $toggling 1.8]
+    times_near [lmap delay $result {expr {$delay * 1e9}}] {0.26 0.46 0.16 0.36 0.21 0.31}
+} -result 1
+
+test delays-1.2 {fewer expected bits read the first edges only} -body {
+    llength [cotlatch::measure delays $times $clock $toggled {1 0 1} 1.8]
+} -result 3
+
+test delays-1.3 {an output that stays put fails} -body {
+    cotlatch::measure delays $times $clock $toggled {1 1 1} 1.8
+} -returnCodes error -match glob -result {*does not reach 1 between*}
+
+test delays-1.4 {decisions expected as - are not timed} -body {
+    set result [cotlatch::measure delays $times $clock $toggled {- 0 - 0} 1.8]
+    list [lindex $result 0] [lindex $result 2] \
+            [times_near [lmap index {1 3} {expr {[lindex $result $index] * 1e9}}] {0.46 0.36}]
+} -result {- - 1}
+
+test delays-1.5 {a crossing only after the next edge fails} -body {
+    set late [pwl [out_corners {1} {2.5e-9} 1.8] $times]
+    cotlatch::measure delays $times $clock $late {1} 1.8
+} -returnCodes error -match glob -result {*does not reach 1*}
+
+test delays-2.1 {more expected bits than edges fail} -body {
+    cotlatch::measure delays $times $clock $toggled {1 0 1 0 1 0 1} 1.8
+} -returnCodes error -match glob -result {*6 sampling edges, 7 expected*}
+
+test delays-2.2 {bit other than 0 or 1 fails} -body {
+    cotlatch::measure delays $times $clock $toggled {1 x} 1.8
+} -returnCodes error -match glob -result {*"x" is not 0, 1 or -*}
+
+test delays-2.3 {unequal record lengths fail} -body {
+    cotlatch::measure delays $times $clock [lrange $toggled 1 end] $toggling 1.8
+} -returnCodes error -match glob -result {*unequal*}
+
 # Trim
 
 # Thresholds from code 31 upwards and downwards by the given steps
