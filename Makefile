@@ -12,6 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: netlist layout rtl
 
 include rtl/rtl.mk
+include model/model.mk
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)
@@ -53,8 +54,9 @@ unit:
 	tclsh tests/all.tcl
 
 pending:
+	@test -f signoff/pending
 	@echo "open items, from signoff/pending:"
-	@grep -v -e '^#' -e '^$$' signoff/pending
+	@grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
 
 signoff: all
 	@for config in $(CONFIGS); do \
@@ -63,4 +65,4 @@ signoff: all
 	done
 
 clean:
-	rm -rf build/xschem build/layout build/rtl build/signoff
+	rm -rf build/xschem build/layout build/rtl build/signoff build/model_runs

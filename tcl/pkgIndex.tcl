@@ -3,3 +3,4 @@
 package ifneeded cotlatch::measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded cotlatch::ngspice 1.0 [list source [file join $dir ngspice.tcl]]
 package ifneeded cotlatch::bench 1.0 [list source [file join $dir bench.tcl]]
+package ifneeded cotlatch::model 1.0 [list source [file join $dir model.tcl]]

@@ -1,0 +1,28 @@
+# Long records on the comparator model, outside CI
+
+MODEL_SOURCES := model/cotlatch.sv model/cotlatch_corners.svh
+MODEL_CORNERS := tt ss_cold ff_hot
+
+# Offset spread before trim: the rms of the 24 offsets before trim of the
+# sign-off run's calibrate bench (8 mismatch samples at each corner)
+OFFSET_SIGMA_MV := 3.37
+
+.PHONY: model-runs
+model-runs: $(MODEL_CORNERS:%=build/model_runs/%/spread.log) $(MODEL_CORNERS:%=build/model_runs/%/errors.log)
+
+# Calibrate 1000 offsets drawn from the spread, with the noise voted
+build/model_runs/%/spread.log: $(MODEL_SOURCES) rtl/cotlatch_calibration.sv bench/model/calibration_spread.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -I model -Pcotlatch_spread_bench.CORNER=\"$*\" \
+	    -Pcotlatch_spread_bench.SIGMA_MV=$(OFFSET_SIGMA_MV) -Pcotlatch_spread_bench.COUNT=1000 \
+	    -o $(@D)/spread.vvp model/cotlatch.sv rtl/cotlatch_calibration.sv bench/model/calibration_spread.sv
+	cd $(@D) && vvp -n spread.vvp >spread.log
+	@grep -E '^(residual|calibrations)' $@
+
+# Decide 100000 inputs at each overdrive from 0.1 to 1 mV
+build/model_runs/%/errors.log: $(MODEL_SOURCES) bench/model/error_rate.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -I model -Pcotlatch_error_bench.CORNER=\"$*\" -Pcotlatch_error_bench.COUNT=100000 \
+	    -o $(@D)/errors.vvp model/cotlatch.sv bench/model/error_rate.sv
+	cd $(@D) && vvp -n errors.vvp >errors.log
+	@grep overdrive $@
