@@ -6,7 +6,7 @@ the plan and a later list of cases, both by hand calculation without simulation,
 the first landed design that ran cases its benches did not hold. Each was then taken into the
 circuit, the logic or a bench, or, for a part not built yet, into its row of the pending list.
 The last column names the run that covers it and the figure that run gave, at tt unless another
-corner is named. Those figures come from the CI run of 22 December 2026, with the preamplifier
+corner is named. Those figures come from the CI run of 23 December 2026, with the preamplifier
 and the latch simulated from their extracted layouts, unless the row says otherwise; the crossing
 runs are in ``doc/crossings.rst``.
 
@@ -31,7 +31,9 @@ runs are in ``doc/crossings.rst``.
      - major
      - No clock gate. The edge detector and reset synchronizer run on the free-running ``clk``; a
        rising ``enable`` restarts at 100000.
-     - The ``logic`` bench and the reset test are not written yet and stand in the pending list.
+     - ``logic`` bench around the model: a second rising ``enable`` after ``done`` takes the
+       moved offset, a rising ``enable`` mid-search restarts at 100000, and ``enable`` held high
+       for 300 cycles gives one calibration (0 failures). The reset test found no unknown output.
        ``function`` finished in 45 cycles at every corner.
    * - Preamplifier gain and output common mode cannot both hold with the tails fixed from
        ``iref``
@@ -44,9 +46,9 @@ runs are in ``doc/crossings.rst``.
    * - The model's decision-time fit at 100 mV overdrive saturates the master
      - major
      - Fit the regeneration time constant on 2 mV and 5 mV, with the fixed delay from 100 mV.
-     - The ``model`` bench is not written yet and stands in the pending list. The latch's own
-       ``latch`` bench already fits its time constant on 2 mV and 5 mV: 51.0 ps (59.9 ps at
-       ff_hot).
+     - ``model`` bench at every corner: fitted 27.1 ps beside 31.1 ps measured on the
+       transistors between 1 and 2 mV (ff_hot: 32.0 ps beside 35.7 ps), and the model's
+       decision time at 1 mV within 1.3 % of the transistors' (1.53 % at ff_hot).
    * - The converter's first-stage low level at ff_hot sits above the inverter threshold
      - minor
      - The first stage mirrors both sides onto one node, which each side turns fully off, so it
@@ -78,13 +80,13 @@ runs are in ``doc/crossings.rst``.
      - The edge detector's history resets low, so ``enable`` high at reset release counts as a
        rising edge and gives one calibration, and a reset during a search with ``enable`` high
        starts it again.
-     - A one-off Icarus run of the RTL with ``enable`` high from the start gave one calibration
-       and ``done``, and one more after each of two later resets; it is not kept as a bench. The
-       ``logic`` bench, which must carry this case, stands in the pending list.
+     - ``logic`` bench case 2: ``enable`` high across reset release gives exactly one
+       calibration in 300 cycles (0 failures).
    * - Hold: a large input can change ``out`` 0.65 ns after the ``clk`` edge at ff_hot
      - minor
      - Minimum input delay of ``decision`` of 0.6 ns in the flow's constraints.
-     - The flow script is not written yet and stands in the pending list.
+     - ``flow`` bench: hold slack 0.102 ns, the worst of the slow and fast corners with the 5 %
+       derate, on a reset removal check at the fast corner.
    * - The DAC has no zero code, so code 100000 alone carries half a step
      - minor
      - The offset before trim is the mean of the thresholds at codes 31 and 32.

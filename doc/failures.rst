@@ -127,3 +127,16 @@ Fix: the bench compares the preamplifier output averaged over the trial, which t
 millivolts apart, and fails when the runs differ by more than 0.2 mV; a changed vote is printed
 as a marginal trial. Rerun with that change, on the same netlist, the sample held code 33 with
 0.551 mV after trim.
+
+Model calibration one-sided
+---------------------------
+
+The first cut of the real-number model took its threshold from the trim bench's nulls alone. Its
+long calibration run (``make model-runs``, 1000 offsets at tt) left a residual of -0.43 mV on
+average and 1.19 mV at worst, always below zero, while the transistors' ``calibrate`` bench held
+every sample within 0.38 mV of zero. The model had left out the half unit of the trim DAC that
+is steered to the other side while the inputs are shorted, so its search ran half a step higher
+than the circuit's.
+
+Fix: the ``model`` bench measures the threshold shift with the inputs shorted at code 32
+(-0.416 mV at tt, extracted core), and the model adds it while ``short_inputs`` is high.

@@ -1,0 +1,407 @@
+cotlatch datasheet
+==================
+
+cotlatch is a clocked comparator that calibrates its own offset, for the quantizer bank of a
+radio receiver's baseband ADC on SKY130 at 1.8 V. It resolves 1 mV at 500 MS/s. A resistively
+loaded NMOS preamplifier drives the master-slave pair of current-mode latches of a static
+divider, carried from bipolar ECL into MOS current-mode logic, and a CML-to-CMOS converter drives
+the digital side. A 6-bit trim DAC injects current into the preamplifier loads. The calibration
+logic shorts the inputs, finds the trim code by successive approximation with five votes a bit,
+and holds it until you start the next calibration.
+
+The analog macro (`cotlatch`) and the calibration logic (`cotlatch_calibration`) are delivered
+as separate views:
+
+============================== ===========================================================
+view                           file
+============================== ===========================================================
+macro, transistor level        ``spice/cotlatch.spice``, ``spice/cotlatch_core.spice`` and the
+                               leaf cells in ``xschem/``
+drawn preamplifier and latch   ``layout/cotlatch_preamp.tcl``, ``layout/cotlatch_latch.tcl``
+                               (Magic), built by ``make layout``
+calibration logic              ``rtl/cotlatch_calibration.sv``
+real-number model of the macro ``model/cotlatch.sv`` with ``model/cotlatch_corners.svh``
+logic implementation           ``flow/`` (stock OpenROAD flow on sky130hd)
+============================== ===========================================================
+
+Ports and levels
+----------------
+
+================== ====== ===================================================================
+port               dir    level
+================== ====== ===================================================================
+``vdd``, ``vss``   supply 1.71 to 1.89 V, one supply for the macro and the logic
+``inp``, ``inn``   in     50 ohm source each, common mode 1.0 to 1.2 V
+``clkp``, ``clkn`` in     CML, 0.7 to 1.1 V each side through 50 ohm, 40 ps edges, 500 MHz;
+                          the rising edge of clkp - clkn samples
+``iref``           in     50 uA from a source tied to ``vdd``
+``trim[5:0]``      in     CMOS from the logic, through ``sky130_fd_sc_hd__buf_1``
+``short_inputs``   in     CMOS from the logic, through ``sky130_fd_sc_hd__buf_1``
+``out``            out    CMOS, 1 when inp - inn is above the threshold; rated into the D pin
+                          of ``sky130_fd_sc_hd__dfxtp_1`` plus 10 fF
+``clk``            in     logic clock, CMOS, 250 MHz, rising 1.5 ns after every second
+                          sampling edge
+``rst_n``          in     asynchronous assertion, released synchronously inside the logic
+``enable``         in     synchronous to ``clk``; a rising edge starts a calibration
+``decision``       in     from ``out``, into one flip-flop with no logic in front of it
+``done``           out    high from the end of a calibration until the next rising ``enable``
+================== ====== ===================================================================
+
+Clock and timing
+----------------
+
+The comparator samples on the rising edge of clkp - clkn. The master latch tracks the
+preamplifier while the clock is low and regenerates when it rises. The slave is transparent
+while the clock is high and holds the decision while the master tracks the next sample, so
+``out`` holds one decision for a whole period.
+
+======================================================= ==========================================
+timing                                                  value
+======================================================= ==========================================
+sample rate                                             500 MS/s (1 GS/s met as a stretch target)
+input settled before the sampling edge                  0.85 ns
+``out`` valid after the sampling edge, 1 mV overdrive   0.51 ns at most, until the next edge
+``out`` crossing half the supply, 1 mV overdrive        0.39 to 0.48 ns (model bench, all corners)
+``clk`` rising after a sampling edge                    1.5 ns, on every second edge
+``trim``, ``short_inputs``, ``done`` settled after clk  2.0 ns at most (the flow's output budget)
+======================================================= ==========================================
+
+A code set on a ``clk`` edge is sampled by the comparator 0.5 ns and 2.5 ns later. The
+``decision`` flip-flop takes ``out`` on the next ``clk`` edge, when it holds the decision of the
+2.5 ns sample, so the trim DAC and the kit buffers have 0.5 ns after the logic's 2.0 ns output
+budget. ``out`` changes as soon as 0.65 ns after a ``clk`` edge at ff_hot, which sets the 0.6 ns
+minimum input delay of ``decision`` in the flow's constraints.
+
+Calibration
+-----------
+
+Release ``rst_n``, then raise ``enable``. On the first ``clk`` edge that sees ``enable`` high,
+the logic asserts ``short_inputs`` and sets the code to 100000. While ``short_inputs`` is high,
+both series switches of the input are open and both preamplifier gates follow ``inp``, so a
+signal at the pins does not disturb the search. After two cycles of settling the logic tries
+each bit from the MSB down. It sets the bit, lets one decision pass, takes five decisions and
+keeps the bit when three or more are 1. A set bit moves the threshold up. It then releases the
+short and raises ``done``:
+
+========= ==================================================
+cycle     action
+========= ==================================================
+0         ``short_inputs`` high, code 100000, ``done`` low
+1 to 2    inputs settle
+2 to 43   six bit trials of seven cycles each
+44        ``short_inputs`` low, ``done`` high, code held
+========= ==================================================
+
+The calibration takes 45 cycles (180 ns at 250 MHz) of the 64 allowed. The code is held, and
+``done`` stays high, until the next rising ``enable``. A rising ``enable`` during a calibration
+starts it again at 100000, and the cycles count from that edge. An ``enable`` that is already
+high when reset is released starts exactly one calibration, and an ``enable`` held high never
+starts a second one. Asserting ``rst_n`` stops a calibration and returns the outputs to code
+100000 with ``short_inputs`` and ``done`` low.
+
+The held code leaves the threshold within about half a trim step of zero. An offset beyond the
+trim span ends at code 0 or 63, with ``done`` raised. The trim DAC's bias line carries about
+10 pF of unit gates. In a power-up transient at tt (a 100 ns supply ramp from 0 V) it reached
+0.1 % of its final level 0.7 us after the ramp started, so start a calibration no sooner.
+
+Performance
+-----------
+
+Each figure below comes from the CI run of 23 December 2026 on commit CIRUN (``.ci/run`` in a
+fresh clone, whose ``make test`` runs ``signoff run`` on each configuration), at the three
+corners of the specification: tt (1.8 V, 27 C, vcm 1.1 V), ss_cold (ss, 1.71 V, -40 C, high
+resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors). Where a
+bench runs at vcm 1.0 and 1.2 V, the worse of the two is given. The source column says what was
+simulated: "extracted core" means that the preamplifier and the latch are the extracted layout
+while the bias mirror, the trim DAC and the converter are schematics with junction areas and
+estimated wire loads, and the logic runs through d_cosim with Icarus.
+
+================================================== ========================= ===== ======= ====== ============================ ===================
+figure                                             limit                     tt    ss_cold ff_hot source                       bench
+================================================== ========================= ===== ======= ====== ============================ ===================
+function errors after calibration                  at most 0                 0     0       0      extracted core               ``function``
+calibration cycles, enable to done                 at most 64                45    45      45     extracted core               ``function``
+power deciding at 500 MS/s, mW                     at most 5                 3.41                 extracted core               ``function``
+decision errors, threshold +-1 mV                  at most 0                 0     0       0      extracted core               ``decide``
+latest valid time after the edge, ns               at most 1                 0.451 0.507   0.443  extracted core               ``decide``
+decision errors, input moving 1 ns before the edge at most 0, own row        0     0       0      extracted core               ``decide_settling``
+decision errors at 1 GS/s                          at most 0, stretch        0     0       0      extracted core               ``decide_fast``
+trim span below the centre, mV                     at least 20               26.41 23.41   29.30  extracted core               ``trim``
+trim span above the centre, mV                     at least 20               26.43 23.42   29.32  extracted core               ``trim``
+trim monotonic                                     at least 1                1     1       1      extracted core               ``trim``
+largest trim step, nominal, mV                     at most 1.2               0.897 0.797   0.998  extracted core               ``trim``
+largest trim step, worst of 8 samples, mV          at most 1.2, own row      0.919 0.866   0.990  extracted core               ``trim``
+input-referred noise, mV rms (estimate)            at most 0.8               0.208 0.177   0.250  extracted core               ``noise``
+offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.379 0.223   0.379  extracted core               ``calibrate``
+offset before trim, largest of 8 samples, mV       printed                   6.32  5.61    7.29   extracted core               ``calibrate``
+offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.254 0.231   0.285  extracted core               ``calibrate_tone``
+model decision time error at 1 mV, %               at most 20                1.30  0.95    1.53   model against extracted core ``model``
+preamplifier gain, cell alone                      at least 3.3, own row     5.07  5.88    4.31   extracted preamplifier       ``preamp``
+latch regeneration time constant, ps               at most 70, own row       51.0  44.0    59.9   extracted latch              ``latch``
+logic bench failures                               at most 0                 0                    RTL and model                ``logic``
+unknown logic outputs after reset                  at most 0                 0                    RTL                          ``logic``
+routing violations                                 at most 0                 0                    stock flow                   ``flow``
+setup slack, slow and fast, ns                     at least 0                0.146                stock flow                   ``flow``
+hold slack, slow and fast, ns                      at least 0                0.102                stock flow                   ``flow``
+================================================== ========================= ===== ======= ====== ============================ ===================
+
+The logic's and the flow's figures come from one run each, which no transistor corner bears
+on. The flow's slacks are the worst of its slow and fast Liberty corners.
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the ``noise`` bench takes
+the output noise of the preamplifier and the master in track, loaded by the slave, from
+``.noise`` and refers it to the input by the low-frequency gain. Devices are noiseless in
+ngspice's transient, so the calibrated offsets above have no noise in their votes. The model's
+long calibration run below has it.
+
+Offset before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``calibrate`` bench runs 8 fixed-seed mismatch samples at each corner. It calibrates from
+reset with +10 mV at the pins, then holds the final code and bisects the threshold there and at
+codes 31 and 32. The offset before trim is the mean of the thresholds at codes 31 and 32.
+Magnitudes in mV, extracted core:
+
+====== ========= ======== ============== ============= ============= ============
+sample tt before tt after ss_cold before ss_cold after ff_hot before ff_hot after
+====== ========= ======== ============== ============= ============= ============
+1      3.31      0.379    2.57           0.098         4.27          0.144
+2      0.41      0.043    0.53           0.098         0.21          0.277
+3      6.32      0.121    5.61           0.019         7.29          0.379
+4      1.24      0.012    0.99           0.121         1.44          0.082
+5      3.06      0.144    2.84           0.137         3.39          0.176
+6      0.77      0.324    0.27           0.137         2.58          0.238
+7      1.07      0.231    1.21           0.012         0.77          0.293
+8      4.77      0.176    4.36           0.223         5.13          0.207
+====== ========= ======== ============== ============= ============= ============
+
+Input settling
+~~~~~~~~~~~~~~
+
+An input must have moved to its new value 0.85 ns before the sampling edge. With the input
+moving 0.85 ns before each edge, the ``decide_settling`` bench gave 0 errors at ss_cold with
+vcm 1.0 V, the slowest case, and 12 errors with 0.8 ns. At tt and ff_hot 0.7 ns still gave
+0 errors. These are single runs of that bench with its advance changed, on the extracted core.
+The CI run holds the case at 1 ns, half a period at 500 MS/s, at every corner and both
+common modes.
+
+Power
+~~~~~
+
+The macro draws 3.41 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
+included). The calibration logic adds 0.48 mW at the flow's slow corner and 0.70 mW at its fast
+corner, from the stock flow's power report with its default switching activity. The logic has
+no clock gate, so this is drawn while it is idle too. Together that is 4.11 mW at most, against
+the 5 mW of the specification, whose power row covers the macro alone.
+
+Real-number model
+-----------------
+
+``model/cotlatch.sv`` is a SystemVerilog model of the macro for chip simulations. It has the
+macro's signal ports (real ``inp`` and ``inn`` in volts, ``clkp``, ``clkn``, ``trim``,
+``short_inputs`` and ``out``) and these parameters:
+
+================ ========== ==================================================================
+parameter        default    meaning
+================ ========== ==================================================================
+``CORNER``       ``"tt"``   ``"tt"``, ``"ss_cold"`` or ``"ff_hot"``; selects the fitted figures
+``MISMATCH_MV``  0.0        this instance's offset before trim, added to the nominal core's
+``SEED``         1          seed of the noise drawn for each decision
+================ ========== ==================================================================
+
+Compile it with ``iverilog -g2012 -I model model/cotlatch.sv`` and your bench. At each rising
+edge of ``clkp && !clkn`` it takes the differential input (zero while ``short_inputs`` is high)
+and compares it with the threshold
+
+    threshold = offset + trim step(code) + short shift + noise,
+
+where the trim step is the transistors' threshold at that code less the mean of codes 31 and 32,
+the short shift applies only while ``short_inputs`` is high, and the noise is drawn from a normal
+distribution for each decision. The short shift comes from the half unit of the trim DAC that
+is steered to the other side while the inputs are shorted, so the search runs about half a step
+below the held threshold and leaves it within half a step of zero. ``out`` takes the decision
+after
+
+    decision time = fixed delay + tau ln(swing / |overdrive|),
+
+with the fixed delay of the rising or the falling output, and no log term beyond the swing. An
+output that has not resolved at the next sampling edge is x until the next decision resolves, as
+is a decision with an unknown code or an overdrive of exactly zero. A testbench may write
+``offset_mv`` and ``noise_sigma_mv`` inside the instance while it runs, and may call
+``quiet_threshold_mv(code, shorted)`` for the threshold without noise.
+
+The figures come from the ``model`` bench, which runs at each corner on the extracted core. It
+nulls the master at every code (as the ``trim`` bench does), refers the noise to the input (as
+the ``noise`` bench does), bisects the threshold at code 32 to 2 uV and times decisions at 1, 2,
+5 and 100 mV of either sign, each after 50 mV of the other sign. The short shift is the master's
+output with the inputs shorted at code 32, referred to the input by the gain about that code's
+null. Tau comes from 2 and 5 mV,
+where the master is still linear when the clock rises, and the fixed delays from 100 mV. The
+swing is where the log line through the 2 mV times meets the fixed delay. The bench then runs
+the model in Icarus at the same overdrives and compares the decision times at 1 mV, which the
+fit has not used. ``model/corners.tcl`` writes the corner file from a run's fits. In the table
+below, pairs are for the rising and the falling output, and the second tau column is the slope
+measured on the transistors between 1 and 2 mV, beside the fitted one.
+
+======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
+corner  tau, ps tau 1-2 mV, ps fixed delay, ps swing, mV offset, mV noise, mV 1 mV transistors, ps 1 mV model, ps error, %
+======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
+tt      27.1    31.1           336 / 351       11.3      0.179      0.206     407 / 417            402 / 417      1.30
+ss_cold 24.0    29.0           380 / 427       7.5       0.200      0.177     433 / 478            429 / 475      0.95
+ff_hot  32.0    35.7           308 / 304       14.9      0.266      0.246     400 / 390            394 / 390      1.53
+======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
+
+The fitted tau is a slope of the whole macro's decision time against the log of its input,
+which includes the preamplifier and the converter. It is shorter than the 44 to 60 ps that the
+``latch`` bench measures on the master alone from its own input.
+
+Long model runs
+~~~~~~~~~~~~~~~
+
+``make model-runs`` runs two records on the model at each corner, too long for CI, with the
+corner file above. The figures below come from that target on commit CIRUN.
+
+The first calibrates 1000 offsets drawn from a normal distribution of 3.37 mV rms, the rms of
+the 24 offsets before trim of the CI run, with the model's noise in every vote. The
+residual is the noiseless threshold at the held code:
+
+======= ========= ========== ================= ========================== ================
+corner  mean, mV  sigma, mV  median size, mV   99th percentile size, mV   worst size, mV
+======= ========= ========== ================= ========================== ================
+tt      -0.017    0.268      0.219             0.564                      0.748
+ss_cold -0.010    0.239      0.199             0.494                      0.666
+ff_hot  -0.014    0.295      0.231             0.644                      0.769
+======= ========= ========== ================= ========================== ================
+
+Noise in the votes moved the held code by one step from the noiseless code in 108 of the
+1000 calibrations at tt, 94 at ss_cold and 107 at ff_hot, and never by more. No residual came
+near the 1.5 mV limit.
+
+The second decides 100000 inputs of alternating sign at each overdrive, reading ``out`` just
+before the next edge, and compares the error rate with the Gaussian tail of the model's noise:
+
+=============== ========== ========== ========== ========== ========== ==========
+overdrive, mV   tt         tt tail    ss_cold    ss_cold    ff_hot     ff_hot
+                                                 tail                  tail
+=============== ========== ========== ========== ========== ========== ==========
+0.1             3.12e-1    3.14e-1    2.85e-1    2.86e-1    3.41e-1    3.42e-1
+0.2             1.66e-1    1.66e-1    1.29e-1    1.29e-1    2.09e-1    2.08e-1
+0.3             7.17e-2    7.30e-2    4.38e-2    4.48e-2    1.11e-1    1.12e-1
+0.5             7.45e-3    7.68e-3    1.91e-3    2.33e-3    2.11e-2    2.11e-2
+0.7             3.2e-4     3.5e-4     3e-5       3.7e-5     2.22e-3    2.23e-3
+1.0             1e-5       6.3e-7     0          7.6e-9     3e-5       2.4e-5
+=============== ========== ========== ========== ========== ========== ==========
+
+Each pair of columns gives the simulated error rate and the Gaussian tail. No decision was
+late, because the decision time at 0.1 mV (about 0.47 ns at tt) is still far from the next
+edge, so the errors follow the noise alone. At 1 mV the counts are too small to compare: tt had
+one error in 100000 decisions where the tail predicts 0.06.
+
+Calibration logic
+-----------------
+
+The logic's bench (``bench/logic.tcl``) runs ``rtl/cotlatch_calibration.sv`` around the model
+at tt in Icarus and checks ``trim``, ``short_inputs`` and ``done`` on every cycle against an
+expectation that the bench works out from the sequence and the model's threshold:
+
+====== =====================================================================================
+case   what it shows
+====== =====================================================================================
+1      a rising ``enable`` calibrates in 45 cycles and holds the code, offsets of both signs
+2      ``enable`` already high at reset release starts exactly one calibration in 300 cycles
+3      a second rising ``enable`` after the offset moved gives the new code
+4      ``enable`` falling and rising mid-search restarts at 100000
+5      reset mid-search returns the reset outputs, and nothing starts until the next enable
+6      offsets beyond the trim span end at code 0 or 63 with ``done`` high
+7      noise in the votes moves the held code by one step at most (3 seeds, 8 offsets)
+8      votes split three to two are kept by a majority of three, on set vote patterns
+====== =====================================================================================
+
+The reset test (same script) asserts ``rst_n`` at arbitrary times, from power-up and 24 times
+mid-search with a pseudo-random ``decision``, and checks that no output is unknown on any
+``clk`` edge from then on.
+
+The stock OpenROAD flow (``flow/run.sh``, ``flow/config.mk``, ``flow/constraint.sdc``) places
+and routes the logic on sky130hd at 4 ns, and times it at the slow
+(``sky130_fd_sc_hd__ss_100C_1v60``) and fast (``sky130_fd_sc_hd__ff_n40C_1v95``) Liberty corners
+with a 5 % derate. The die is 64 by 64 um with 24 flip-flops. Its figures are in the table above.
+
+What was not shown
+------------------
+
+- The macro has no feedback amplifier and no self-biased block, so there is no stability or
+  start-up row. The bias mirror is fed from the bench's reference current.
+- Noise is an estimate from ``.noise`` with the master in track, not a periodic noise analysis.
+  The transient benches are noiseless.
+- Only the preamplifier and the latch are drawn. The bias mirror, the trim DAC, the converter
+  and the logic's connection to the macro are schematic or behavioural.
+- The flow's own LVS does not run on sky130hd as installed, and the flow's GDS was not taken
+  through a DRC deck here. Magic's full rules report licon.8a errors inside some kit cells of
+  that GDS (``dlygate4sd3_1``, ``clkdlybuf4s15_1``, ``conb_1``), which they report on those
+  cells alone too.
+- A master bias at half its current still passes every row. It doubles the model's tau (to
+  60 to 68 ps) and slows the latest valid time to 0.67 ns, within the 1 ns limit. The planted
+  circuit fault uses a quarter of the current, which every decision row catches.
+- The logic's power is the flow's estimate with default switching activity, not a simulated
+  workload.
+
+Plots
+-----
+
+The curves are drawn by ``doc/plots/datasheet.py`` from the CI run's folder.
+
+Decision time against overdrive, extracted core (markers) and model (lines), from the CI run's
+``model`` bench:
+
+.. image:: plots/decision_time.png
+
+Trim transfer of the nominal core at the three corners, from the CI run's ``trim`` bench:
+
+.. image:: plots/trim_transfer.png
+
+Offset before and after calibration for each mismatch sample, from the CI run's ``calibrate``
+bench:
+
+.. image:: plots/offsets.png
+
+Drawn cells
+-----------
+
+.. image:: plots/cotlatch_preamp.png
+.. image:: plots/cotlatch_latch.png
+
+The pictures are made by ``doc/plots/layout.py`` from the GDS that ``make layout`` builds. The
+preamplifier (5120 um²) has a cross-quad input pair with dummies, side-by-side loads with dummy
+ends, and the tail mirror and its diode in one array. Its input short is one row of four
+switches for each side, drawn as mirror images, with the NMOS switches in isolated p-wells over
+one deep n-well tied to ``vdd``. The latch (440 um², used twice) has an interdigitated track
+pair, a common-centroid cross pair, a symmetric clock pair and neutralizing dummies, with the
+tail and its diode in one array, and is drawn mirror-symmetric about its output axis.
+
+The drawn cells are simulated from the project's own Magic extraction (``layout/extract.tcl``),
+which merges the parallel fingers of each device into one kit device. Extracted wiring
+capacitance of the core's signal nets, from ``make layout``:
+
+======================================================================= ============= =============
+net                                                                     positive side negative side
+======================================================================= ============= =============
+preamplifier outputs (``pre_p``, ``pre_n``)                             17.39 fF      17.17 fF
+preamplifier gates (``gp``, ``gn``)                                     43.00 fF      43.08 fF
+latch outputs (``qp``, ``qn``; the master's ``master_p``, ``master_n``) 17.21 fF      17.17 fF
+latch inputs (``dp``, ``dn``)                                           2.68 fF       2.43 fF
+======================================================================= ============= =============
+
+The threshold at code 32 of the nominal core, from the ``decide`` bench on the schematic
+(``signoff sim signoff/cotlatch.toml decide --schematic``) and on the extracted layout (CI
+run), differs by at most 0.063 mV, which is the offset that the layout adds:
+
+============== ========= =========
+corner, vcm    schematic extracted
+============== ========= =========
+tt, 1.0 V      0.645 mV  0.621 mV
+tt, 1.2 V      0.621 mV  0.598 mV
+ss_cold, 1.0 V 0.598 mV  0.598 mV
+ss_cold, 1.2 V 0.559 mV  0.574 mV
+ff_hot, 1.0 V  0.699 mV  0.762 mV
+ff_hot, 1.2 V  0.668 mV  0.731 mV
+============== ========= =========
