@@ -27,14 +27,10 @@ set edge 1e-9
 set code {bit0 0 bit1 0 bit2 0 bit3 0 bit4 0 bit5 1 short 0}
 set fixture ".include \$ROOT/bench/fixture/macro.sp\n.include \$ROOT/bench/fixture/code.sp"
 
-# Bisect the threshold at code 100000 to 10 uV, starting within 2 mV of zero
+# Bisect the threshold at code 100000 to 10 uV
 puts "bisecting the threshold at [format %g $rate] samples per second"
-cotlatch::bench deck $folder/trial.sp "cotlatch decision trial" \
-        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 dc 0"
-set session [cotlatch::ngspice open $folder/trial.sp $folder/trial.log]
-set settings [dict create period $period edge $edge vdd $vdd parameters {}]
-set threshold [cotlatch::measure search [list cotlatch::bench trial $session $settings] 0 2e-3 1e-5]
-cotlatch::ngspice close $session
+set settings [dict create period $period edge $edge vdd $vdd parameters {} code $code fixture $fixture]
+set threshold [cotlatch::bench threshold $folder $settings 1e-5]
 puts [format "threshold_mv = %.4f" [expr {1000 * $threshold}]]
 
 # Build the pattern: each test 1 mV from the threshold follows 50 mV of the other sign
@@ -46,22 +42,9 @@ foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }
 
-# Change each input the advance before its edge, with 50 ps ramps
-set points [list 0 [lindex $inputs 0]]
-for {set index 1} {$index < [llength $inputs]} {incr index} {
-    set change [expr {$edge + $index * $period - $advance}]
-    lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
-}
-cotlatch::bench deck $folder/pattern.sp "cotlatch decision pattern" \
-        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 pwl([join $points { }])"
-
-# Run the pattern and record clock and output
+# Run the pattern
 puts "deciding [llength $bits] inputs"
-set stop [expr {$edge + [llength $bits] * $period}]
-set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
-cotlatch::ngspice command $session "[cotlatch::bench tran $stop]\nlet clock = v(clkp) - v(clkn)\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
-cotlatch::ngspice close $session
-set record [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
+set record [cotlatch::bench sequence $folder $settings $inputs $advance]
 
 # Judge each decision against 1 ns, or the period where that is shorter
 set limit [expr {min(1e-9, $period)}]

@@ -40,7 +40,8 @@ proc figure {text name} {
 
 # Run the calibration bench around the model
 set text [run_bench calibration calibration_bench [list \
-        $root/model/cotlatch.sv $root/rtl/cotlatch_calibration.sv $root/bench/logic/calibration_bench.sv]]
+        $root/model/cotlatch.sv $root/bench/model/clocks.sv $root/rtl/cotlatch_calibration.sv \
+        $root/bench/logic/calibration_bench.sv]]
 set failures [figure $text failures]
 
 # Run the reset test on the logic alone

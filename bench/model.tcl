@@ -103,12 +103,8 @@ if {![regexp -line {^input_mv_rms\s*=\s*(\S+)} $text -> noise]} {
 
 # Bisect the threshold at code 100000 to 2 uV
 puts "bisecting the threshold at code 100000"
-cotlatch::bench deck $folder/trial.sp "cotlatch model trial" \
-        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 dc 0"
-set session [cotlatch::ngspice open $folder/trial.sp $folder/trial.log]
-set settings [dict create period $period edge $edge vdd $vdd parameters {}]
-set threshold [cotlatch::measure search [list cotlatch::bench trial $session $settings] 0 2e-3 2e-6]
-cotlatch::ngspice close $session
+set settings [dict create period $period edge $edge vdd $vdd parameters {} code $code fixture $fixture]
+set threshold [cotlatch::bench threshold $folder $settings 2e-6]
 
 # Decide each overdrive of either sign after 50 mV of the other sign
 set overdrives {1 2 5 100}
@@ -120,19 +116,8 @@ foreach overdrive $overdrives {
         lappend bits - [expr {$sign > 0}]
     }
 }
-set points [list 0 [lindex $inputs 0]]
-for {set index 1} {$index < [llength $inputs]} {incr index} {
-    set change [expr {$edge + ($index - 0.9) * $period}]
-    lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
-}
-cotlatch::bench deck $folder/pattern.sp "cotlatch model decisions" \
-        [list period $period edge $edge offset 0 {*}$code] "$fixture\nvpattern pattern 0 pwl([join $points { }])"
 puts "deciding [llength $bits] inputs"
-set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
-set stop [expr {$edge + [llength $bits] * $period}]
-cotlatch::ngspice command $session "[cotlatch::bench tran $stop]\nlet clock = v(clkp) - v(clkn)\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
-cotlatch::ngspice close $session
-set record [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
+set record [cotlatch::bench sequence $folder $settings $inputs [expr {0.9 * $period}]]
 set delays [cotlatch::measure delays [dict get $record time] [dict get $record clock] \
         [dict get $record v(out)] $bits $vdd]
 

@@ -11,11 +11,12 @@ OFFSET_SIGMA_MV := 3.37
 model-runs: $(MODEL_CORNERS:%=build/model_runs/%/spread.log) $(MODEL_CORNERS:%=build/model_runs/%/errors.log)
 
 # Calibrate 1000 offsets drawn from the spread, with the noise voted
-build/model_runs/%/spread.log: $(MODEL_SOURCES) rtl/cotlatch_calibration.sv bench/model/calibration_spread.sv
+build/model_runs/%/spread.log: $(MODEL_SOURCES) bench/model/clocks.sv rtl/cotlatch_calibration.sv bench/model/calibration_spread.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -I model -Pcotlatch_spread_bench.CORNER=\"$*\" \
 	    -Pcotlatch_spread_bench.SIGMA_MV=$(OFFSET_SIGMA_MV) -Pcotlatch_spread_bench.COUNT=1000 \
-	    -o $(@D)/spread.vvp model/cotlatch.sv rtl/cotlatch_calibration.sv bench/model/calibration_spread.sv
+	    -o $(@D)/spread.vvp model/cotlatch.sv bench/model/clocks.sv rtl/cotlatch_calibration.sv \
+	    bench/model/calibration_spread.sv
 	cd $(@D) && vvp -n spread.vvp >spread.log
 	@grep -E '^(residual|calibrations)' $@
 

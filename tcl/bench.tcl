@@ -2,9 +2,10 @@
 
 package require Tcl 8.6
 package require cotlatch::ngspice
+package require cotlatch::measure
 
 namespace eval ::cotlatch::bench {
-    namespace export deck trial tran
+    namespace export deck trial tran threshold sequence
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -58,5 +59,44 @@ proc ::cotlatch::bench::trial {session settings offset} {
     cotlatch::ngspice command $session [join $commands \n]
     set level [cotlatch::ngspice value $session level]
     return [expr {$level > $vdd / 2 ? 1 : 0}]
+}
+# Bisect the threshold at the held code, starting within 2 mV of zero
+#
+# Settings are those of trial, with the deck's code parameters under code and
+# its fixture lines under fixture.
+proc ::cotlatch::bench::threshold {folder settings resolution} {
+    set parameters [list period [dict get $settings period] edge [dict get $settings edge] \
+            offset 0 {*}[dict get $settings code]]
+    deck $folder/trial.sp "cotlatch decision trial" $parameters \
+            "[dict get $settings fixture]\nvpattern pattern 0 dc 0"
+    set session [cotlatch::ngspice open $folder/trial.sp $folder/trial.log]
+    set threshold [cotlatch::measure search [list cotlatch::bench trial $session $settings] \
+            0 2e-3 $resolution]
+    cotlatch::ngspice close $session
+    return $threshold
+}
+
+# Decide a sequence of inputs, one a sampling edge, and record clock and output
+#
+# Each input changes the advance before its edge, on a 50 ps ramp. The
+# record's columns are time, clock (clkp - clkn) and v(out).
+proc ::cotlatch::bench::sequence {folder settings inputs advance} {
+    set period [dict get $settings period]
+    set edge [dict get $settings edge]
+    set points [list 0 [lindex $inputs 0]]
+    for {set index 1} {$index < [llength $inputs]} {incr index} {
+        set change [expr {$edge + $index * $period - $advance}]
+        lappend points $change [lindex $inputs $index-1] [expr {$change + 50e-12}] [lindex $inputs $index]
+    }
+    set parameters [list period $period edge $edge offset 0 {*}[dict get $settings code]]
+    deck $folder/pattern.sp "cotlatch decision pattern" $parameters \
+            "[dict get $settings fixture]\nvpattern pattern 0 pwl([join $points { }])"
+
+    set stop [expr {$edge + [llength $inputs] * $period}]
+    set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
+    cotlatch::ngspice command $session "[tran $stop]\nlet clock = v(clkp) - v(clkn)
+        set wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
+    cotlatch::ngspice close $session
+    return [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
 }
 package provide cotlatch::bench 1.0

@@ -210,6 +210,19 @@ proc ::cotlatch::measure::ValidTime {times out first start stop bit level} {
     return [expr {$entry - $start}]
 }
 
+# Length of a record of time, clock and output, which must be equal and not zero
+proc ::cotlatch::measure::Record {times clock out} {
+    set count [llength $times]
+    if {$count == 0} {
+        return -code error "empty record"
+    }
+    if {[llength $clock] != $count || [llength $out] != $count} {
+        return -code error "unequal record lengths: time $count,\
+                clock [llength $clock], out [llength $out]"
+    }
+    return $count
+}
+
 # Rising zero crossings of the differential clock, and the sample after each
 proc ::cotlatch::measure::Edges {times clock} {
     set edges {}
@@ -228,14 +241,7 @@ proc ::cotlatch::measure::Edges {times clock} {
 }
 
 proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1e-9}} {
-    set count [llength $times]
-    if {$count == 0} {
-        return -code error "empty record"
-    }
-    if {[llength $clock] != $count || [llength $out] != $count} {
-        return -code error "unequal record lengths: time $count,\
-                clock [llength $clock], out [llength $out]"
-    }
+    set count [Record $times $clock $out]
     set vdd [Positive $vdd "vdd" V]
     set limit [Positive $limit "limit" s]
     if {[llength $edges_expected] == 0} {
@@ -299,14 +305,7 @@ proc ::cotlatch::measure::decisions {times clock out edges_expected vdd {limit 1
 # fits that use these delays need every one of them. A decision expected as
 # "-" is not timed, and gives "-".
 proc ::cotlatch::measure::delays {times clock out edges_expected vdd} {
-    set count [llength $times]
-    if {$count == 0} {
-        return -code error "empty record"
-    }
-    if {[llength $clock] != $count || [llength $out] != $count} {
-        return -code error "unequal record lengths: time $count,\
-                clock [llength $clock], out [llength $out]"
-    }
+    set count [Record $times $clock $out]
     set half [expr {[Positive $vdd "vdd" V] / 2.0}]
     set checked_times [Numbers $times "time sample"]
     set checked_out [Numbers $out "out sample"]

@@ -81,32 +81,12 @@ module calibration_bench;
             comparator.offset_mv = noisy_offset_mv;
     end
 
-    // Run the sampling clock at 500 MHz
-    initial begin
-        clkp = 1'b0;
-        clkn = 1'b1;
-        #1000;
-        forever begin
-            clkp = 1'b1;
-            clkn = 1'b0;
-            #1000;
-            clkp = 1'b0;
-            clkn = 1'b1;
-            #1000;
-        end
-    end
-
-    // Run the logic clock 1.5 ns after every second sampling edge
-    initial begin
-        clk = 1'b0;
-        #2500;
-        forever begin
-            clk = 1'b1;
-            #2000;
-            clk = 1'b0;
-            #2000;
-        end
-    end
+    // Sampling and logic clocks
+    cotlatch_clocks clocks (
+        .clkp (clkp),
+        .clkn (clkn),
+        .clk  (clk)
+    );
 
     // Apply a differential input in mV around 1.1 V
     task automatic apply(input real differential_mv);

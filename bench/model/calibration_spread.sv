@@ -41,32 +41,12 @@ module cotlatch_spread_bench;
         .done         (done)
     );
 
-    // Sampling clock at 500 MHz, rising at 1 ns + k * 2 ns
-    initial begin
-        clkp = 1'b0;
-        clkn = 1'b1;
-        #1000;
-        forever begin
-            clkp = 1'b1;
-            clkn = 1'b0;
-            #1000;
-            clkp = 1'b0;
-            clkn = 1'b1;
-            #1000;
-        end
-    end
-
-    // Logic clock at 250 MHz, rising 1.5 ns after every second sampling edge
-    initial begin
-        clk = 1'b0;
-        #500;
-        forever begin
-            clk = 1'b1;
-            #2000;
-            clk = 1'b0;
-            #2000;
-        end
-    end
+    // Sampling and logic clocks
+    cotlatch_clocks clocks (
+        .clkp (clkp),
+        .clkn (clkn),
+        .clk  (clk)
+    );
 
     // Calibrate once for each drawn offset and log the residual
     initial begin
