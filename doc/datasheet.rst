@@ -107,7 +107,7 @@ trim span ends at code 0 or 63, with ``done`` raised. The trim DAC's bias line c
 Performance
 -----------
 
-Each figure below comes from the CI run of 23 December 2026 on commit CIRUN (``.ci/run`` in a
+Each figure below comes from the CI run of 23 December 2026 on commit 6eeff7f (``.ci/run`` in a
 fresh clone, whose ``make test`` runs ``signoff run`` on each configuration), at the three
 corners of the specification: tt (1.8 V, 27 C, vcm 1.1 V), ss_cold (ss, 1.71 V, -40 C, high
 resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors). Where a
@@ -243,13 +243,13 @@ fit has not used. ``model/corners.tcl`` writes the corner file from a run's fits
 below, pairs are for the rising and the falling output, and the second tau column is the slope
 measured on the transistors between 1 and 2 mV, beside the fitted one.
 
-======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
-corner  tau, ps tau 1-2 mV, ps fixed delay, ps swing, mV offset, mV noise, mV 1 mV transistors, ps 1 mV model, ps error, %
-======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
-tt      27.1    31.1           336 / 351       11.3      0.179      0.206     407 / 417            402 / 417      1.30
-ss_cold 24.0    29.0           380 / 427       7.5       0.200      0.177     433 / 478            429 / 475      0.95
-ff_hot  32.0    35.7           308 / 304       14.9      0.266      0.246     400 / 390            394 / 390      1.53
-======= ======= ============== =============== ========= ========== ========= ==================== ============== ========
+======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
+corner  tau, ps tau 1-2 mV, ps fixed delay, ps swing, mV offset, mV short shift, mV noise, mV 1 mV transistors, ps 1 mV model, ps error, %
+======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
+tt      27.1    31.1           336 / 351       11.3      0.179      -0.416          0.206     407 / 417            402 / 417      1.30
+ss_cold 24.0    29.0           380 / 427       7.5       0.200      -0.380          0.177     433 / 478            429 / 475      0.95
+ff_hot  32.0    35.7           308 / 304       14.9      0.266      -0.451          0.246     400 / 390            394 / 390      1.53
+======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
 
 The fitted tau is a slope of the whole macro's decision time against the log of its input,
 which includes the preamplifier and the converter. It is shorter than the 44 to 60 ps that the
@@ -259,7 +259,7 @@ Long model runs
 ~~~~~~~~~~~~~~~
 
 ``make model-runs`` runs two records on the model at each corner, too long for CI, with the
-corner file above. The figures below come from that target on commit CIRUN.
+corner file above. The figures below come from that target on commit 6eeff7f.
 
 The first calibrates 1000 offsets drawn from a normal distribution of 3.37 mV rms, the rms of
 the 24 offsets before trim of the CI run, with the model's noise in every vote. The
@@ -268,13 +268,13 @@ residual is the noiseless threshold at the held code:
 ======= ========= ========== ================= ========================== ================
 corner  mean, mV  sigma, mV  median size, mV   99th percentile size, mV   worst size, mV
 ======= ========= ========== ================= ========================== ================
-tt      -0.017    0.268      0.219             0.564                      0.748
-ss_cold -0.010    0.239      0.199             0.494                      0.666
-ff_hot  -0.014    0.295      0.231             0.644                      0.769
+tt      -0.003    0.269      0.219             0.580                      0.692
+ss_cold -0.013    0.242      0.200             0.541                      0.633
+ff_hot  -0.014    0.294      0.232             0.651                      0.711
 ======= ========= ========== ================= ========================== ================
 
-Noise in the votes moved the held code by one step from the noiseless code in 108 of the
-1000 calibrations at tt, 94 at ss_cold and 107 at ff_hot, and never by more. No residual came
+Noise in the votes moved the held code by one step from the noiseless code in 101 of the
+1000 calibrations at tt, 92 at ss_cold and 99 at ff_hot, and never by more. No residual came
 near the 1.5 mV limit.
 
 The second decides 100000 inputs of alternating sign at each overdrive, reading ``out`` just
@@ -302,7 +302,8 @@ Calibration logic
 
 The logic's bench (``bench/logic.tcl``) runs ``rtl/cotlatch_calibration.sv`` around the model
 at tt in Icarus and checks ``trim``, ``short_inputs`` and ``done`` on every cycle against an
-expectation that the bench works out from the sequence and the model's threshold:
+expectation that the bench works out from the sequence and the model's threshold. The noise case
+judges the held code alone. The bench gave 0 failures in the CI run.
 
 ====== =====================================================================================
 case   what it shows
@@ -339,9 +340,11 @@ What was not shown
   through a DRC deck here. Magic's full rules report licon.8a errors inside some kit cells of
   that GDS (``dlygate4sd3_1``, ``clkdlybuf4s15_1``, ``conb_1``), which they report on those
   cells alone too.
-- A master bias at half its current still passes every row. It doubles the model's tau (to
-  60 to 68 ps) and slows the latest valid time to 0.67 ns, within the 1 ns limit. The planted
-  circuit fault uses a quarter of the current, which every decision row catches.
+- A master bias at half its current still passes every row. In one-off runs of the ``model``
+  and ``decide`` benches on a copy with that bias, the fitted tau doubled (to 60 to 68 ps) and
+  the latest valid time grew to 0.67 ns, within the 1 ns limit. The planted circuit fault takes
+  the bias to a quarter of its current, which the ``decision_errors`` and ``decision_valid``
+  rows catch at every corner.
 - The logic's power is the flow's estimate with default switching activity, not a simulated
   workload.
 

@@ -6,9 +6,9 @@ the plan and a later list of cases, both by hand calculation without simulation,
 the first landed design that ran cases its benches did not hold. Each was then taken into the
 circuit, the logic or a bench, or, for a part not built yet, into its row of the pending list.
 The last column names the run that covers it and the figure that run gave, at tt unless another
-corner is named. Those figures come from the CI run of 23 December 2026, with the preamplifier
-and the latch simulated from their extracted layouts, unless the row says otherwise; the crossing
-runs are in ``doc/crossings.rst``.
+corner is named. Those figures come from the CI run of 23 December 2026 on commit 6eeff7f, with
+the preamplifier and the latch simulated from their extracted layouts, unless the row says
+otherwise; the crossing runs are in ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,9 @@ runs are in ``doc/crossings.rst``.
        worst (a calculation from the binomial sum, not a simulation).
      - Rows ``offset_calibrated`` and ``offset_calibrated_fine`` (0.7 mV) over 8 mismatch samples
        a corner: at most 0.379 mV at tt and over all 24. The noise per vote is the ``noise``
-       bench's estimate, 0.208 mV at tt and 0.250 mV at ff_hot.
+       bench's estimate, 0.208 mV at tt and 0.250 mV at ff_hot. The model's long run
+       (``make model-runs``, 1000 offsets with noise in the votes at each corner) left at most
+       0.711 mV (ff_hot).
    * - Whether an ``enable`` already high when reset is released starts a calibration
      - major
      - The edge detector's history resets low, so ``enable`` high at reset release counts as a

@@ -29,8 +29,8 @@ its reset test and the stock OpenROAD flow with no violation and no negative sla
 
 `doc/datasheet.rst` is the user guide: ports, timing, calibration, every figure at each corner
 with its limit, source and bench, the offset of each sample before and after trim, the model and
-its long runs, and the plots. The figures come from the CI run of 23 December 2026 (`.ci/run` in
-a fresh clone, which runs `make test`), whose full table `signoff run` writes to
+its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit 6eeff7f
+(`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run` writes to
 `build/signoff/cotlatch/spec/table.md`.
 
 ## Building and testing
@@ -46,7 +46,9 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
     make model-runs   # the model's long calibration and error-rate records, outside CI
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
-run named above, on commit CIRUN, took CPUTIME of CPU time and WALLTIME of wall time on 8 cores.
+run named above, on commit 6eeff7f with an empty home folder, took 63.3 minutes of user and
+1.3 minutes of system CPU time, 9 min 30 s of wall time on 8 cores; on 2 cores that CPU time
+would take about 35 minutes (an estimate, not a run on such a machine).
 
 The model's corner file is written by `tclsh model/corners.tcl build/signoff/cotlatch` after a
 sign-off run. The datasheet's curves are drawn by `python3 doc/plots/datasheet.py` from the same
