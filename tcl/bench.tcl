@@ -60,6 +60,7 @@ proc ::cotlatch::bench::trial {session settings offset} {
     set level [cotlatch::ngspice value $session level]
     return [expr {$level > $vdd / 2 ? 1 : 0}]
 }
+
 # Bisect the threshold at the held code, starting within 2 mV of zero
 #
 # Settings are those of trial, with the deck's code parameters under code and
@@ -99,4 +100,5 @@ proc ::cotlatch::bench::sequence {folder settings inputs advance} {
     cotlatch::ngspice close $session
     return [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
 }
+
 package provide cotlatch::bench 1.0
