@@ -5,10 +5,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := cotlatch_preamp cotlatch_latch
+LAYOUTS := cotlatch_preamp cotlatch_latch cotlatch_trim_dac cotlatch_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout sim crossings test unit pending signoff clean
+.PHONY: all netlist layout wiring sim crossings test unit pending signoff clean
 all: netlist layout rtl
 
 include rtl/rtl.mk
@@ -31,10 +31,22 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
+# The core reads the drawn blocks that it places
+build/layout/cotlatch_core.gds: build/layout/cotlatch_preamp.gds build/layout/cotlatch_latch.gds
+
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl
 	@rm -f $@
 	cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl >$*.extract.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.extract.log; echo "magic extracted no netlist for $*"; exit 1; }
+
+# Extract the core's clock taps apart, and print the wiring capacitance of the core
+build/layout/cotlatch_core_taps.spice: build/layout/cotlatch_core.gds layout/clock_taps.tcl
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/clock_taps.tcl >cotlatch_core_taps.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(@D)/cotlatch_core_taps.log; echo "magic extracted no clock taps"; exit 1; }
+
+wiring: layout build/layout/cotlatch_core_taps.spice
+	tclsh layout/wiring.tcl
 
 # Run the function bench at the typical corner
 sim: all
@@ -48,7 +60,7 @@ crossings: all
 	signoff sim bench/crossings/cotlatch_latch.toml latch --corner $(CROSSINGS) --out build/crossings/cotlatch_latch
 
 # Run the measurement tests, print the open items, then sign off every configuration
-test: unit pending signoff
+test: unit wiring pending signoff
 
 unit:
 	tclsh tests/all.tcl

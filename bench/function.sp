@@ -1,5 +1,4 @@
 * cotlatch function bench
-.include ../spice/cotlatch_core.spice
 .include ../spice/cotlatch.spice
 .include logic/cosim.sp
 

@@ -1,5 +1,4 @@
 * cotlatch noise bench
-.include ../spice/cotlatch_core.spice
 .include ../spice/cotlatch.spice
 
 .param vdd=1.8 vcm=1.1

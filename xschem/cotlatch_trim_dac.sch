@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Trim DAC, 63 unit sinks in binary groups steered to outp or outn, and a half unit steered by short_inputs} 0 -620 0 0 0.4 0.4 {}
-T {wire loads are estimates, dropped once the cell is drawn} 0 -580 0 0 0.3 0.3 {}
+T {wiring capacitance comes from the extracted layout} 0 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -460 0 0 {name=p3 lab=ibias}
@@ -53,12 +53,6 @@ C {devices/lab_pin.sym} 920 -210 0 1 {name=l26 lab=trim0_b}
 C {devices/lab_pin.sym} 880 -180 0 0 {name=l27 lab=trim0}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l29 lab=vss}
-C {devices/capa.sym} 1100 -220 0 0 {name=C1 value=2f}
-C {devices/lab_pin.sym} 1100 -250 0 1 {name=l30 lab=group0}
-C {devices/lab_pin.sym} 1100 -190 0 1 {name=l31 lab=vss}
-C {devices/capa.sym} 1200 -220 0 0 {name=C7 value=2f}
-C {devices/lab_pin.sym} 1200 -250 0 1 {name=l32 lab=trim0_b}
-C {devices/lab_pin.sym} 1200 -190 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -20 0 0 {name=M15[1:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l34 lab=group1}
 C {devices/lab_pin.sym} 280 -20 0 0 {name=l35 lab=ibias}
@@ -84,12 +78,6 @@ C {devices/lab_pin.sym} 920 -10 0 1 {name=l50 lab=trim1_b}
 C {devices/lab_pin.sym} 880 20 0 0 {name=l51 lab=trim1}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l53 lab=vss}
-C {devices/capa.sym} 1100 -20 0 0 {name=C2 value=2f}
-C {devices/lab_pin.sym} 1100 -50 0 1 {name=l54 lab=group1}
-C {devices/lab_pin.sym} 1100 10 0 1 {name=l55 lab=vss}
-C {devices/capa.sym} 1200 -20 0 0 {name=C8 value=2f}
-C {devices/lab_pin.sym} 1200 -50 0 1 {name=l56 lab=trim1_b}
-C {devices/lab_pin.sym} 1200 10 0 1 {name=l57 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=M20[3:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l58 lab=group2}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l59 lab=ibias}
@@ -115,12 +103,6 @@ C {devices/lab_pin.sym} 920 190 0 1 {name=l74 lab=trim2_b}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l75 lab=trim2}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l77 lab=vss}
-C {devices/capa.sym} 1100 180 0 0 {name=C3 value=2f}
-C {devices/lab_pin.sym} 1100 150 0 1 {name=l78 lab=group2}
-C {devices/lab_pin.sym} 1100 210 0 1 {name=l79 lab=vss}
-C {devices/capa.sym} 1200 180 0 0 {name=C9 value=2f}
-C {devices/lab_pin.sym} 1200 150 0 1 {name=l80 lab=trim2_b}
-C {devices/lab_pin.sym} 1200 210 0 1 {name=l81 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=M25[7:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l82 lab=group3}
 C {devices/lab_pin.sym} 280 380 0 0 {name=l83 lab=ibias}
@@ -146,12 +128,6 @@ C {devices/lab_pin.sym} 920 390 0 1 {name=l98 lab=trim3_b}
 C {devices/lab_pin.sym} 880 420 0 0 {name=l99 lab=trim3}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 920 420 0 1 {name=l101 lab=vss}
-C {devices/capa.sym} 1100 380 0 0 {name=C4 value=3f}
-C {devices/lab_pin.sym} 1100 350 0 1 {name=l102 lab=group3}
-C {devices/lab_pin.sym} 1100 410 0 1 {name=l103 lab=vss}
-C {devices/capa.sym} 1200 380 0 0 {name=C10 value=2f}
-C {devices/lab_pin.sym} 1200 350 0 1 {name=l104 lab=trim3_b}
-C {devices/lab_pin.sym} 1200 410 0 1 {name=l105 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 580 0 0 {name=M30[15:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l106 lab=group4}
 C {devices/lab_pin.sym} 280 580 0 0 {name=l107 lab=ibias}
@@ -177,12 +153,6 @@ C {devices/lab_pin.sym} 920 590 0 1 {name=l122 lab=trim4_b}
 C {devices/lab_pin.sym} 880 620 0 0 {name=l123 lab=trim4}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l125 lab=vss}
-C {devices/capa.sym} 1100 580 0 0 {name=C5 value=5f}
-C {devices/lab_pin.sym} 1100 550 0 1 {name=l126 lab=group4}
-C {devices/lab_pin.sym} 1100 610 0 1 {name=l127 lab=vss}
-C {devices/capa.sym} 1200 580 0 0 {name=C11 value=2f}
-C {devices/lab_pin.sym} 1200 550 0 1 {name=l128 lab=trim4_b}
-C {devices/lab_pin.sym} 1200 610 0 1 {name=l129 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M35[31:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l130 lab=group5}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l131 lab=ibias}
@@ -208,22 +178,6 @@ C {devices/lab_pin.sym} 920 790 0 1 {name=l146 lab=trim5_b}
 C {devices/lab_pin.sym} 880 820 0 0 {name=l147 lab=trim5}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 1100 780 0 0 {name=C6 value=10f}
-C {devices/lab_pin.sym} 1100 750 0 1 {name=l150 lab=group5}
-C {devices/lab_pin.sym} 1100 810 0 1 {name=l151 lab=vss}
-C {devices/capa.sym} 1200 780 0 0 {name=C12 value=2f}
-C {devices/lab_pin.sym} 1200 750 0 1 {name=l152 lab=trim5_b}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l153 lab=vss}
-T {wire loads} 1300 -300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1400 -220 0 0 {name=C13 value=10f}
-C {devices/lab_pin.sym} 1400 -250 0 1 {name=l154 lab=ibias}
-C {devices/lab_pin.sym} 1400 -190 0 1 {name=l155 lab=vss}
-C {devices/capa.sym} 1400 -120 0 0 {name=C14 value=3f}
-C {devices/lab_pin.sym} 1400 -150 0 1 {name=l156 lab=outp}
-C {devices/lab_pin.sym} 1400 -90 0 1 {name=l157 lab=vss}
-C {devices/capa.sym} 1400 -20 0 0 {name=C15 value=3f}
-C {devices/lab_pin.sym} 1400 -50 0 1 {name=l158 lab=outn}
-C {devices/lab_pin.sym} 1400 10 0 1 {name=l159 lab=vss}
 T {steering pair, 0.42 um up to bit 3, wider for the 30 and 61 uA groups so they stay out of the load's way} 440 -300 0 0 0.25 0.25 {}
 T {complement inverter, minimum size, it only drives two small gates} 840 -300 0 0 0.25 0.25 {}
 T {half unit, two unit sinks in series, steered to outn while the inputs are shorted and to outp otherwise: the search then
@@ -258,9 +212,3 @@ C {devices/lab_pin.sym} 920 990 0 1 {name=l180 lab=short_inputs_b}
 C {devices/lab_pin.sym} 880 1020 0 0 {name=l181 lab=short_inputs}
 C {devices/lab_pin.sym} 920 1050 0 1 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 920 1020 0 1 {name=l183 lab=vss}
-C {devices/capa.sym} 1100 980 0 0 {name=C16 value=2f}
-C {devices/lab_pin.sym} 1100 950 0 1 {name=l184 lab=grouph}
-C {devices/lab_pin.sym} 1100 1010 0 1 {name=l185 lab=vss}
-C {devices/capa.sym} 1200 980 0 0 {name=C17 value=2f}
-C {devices/lab_pin.sym} 1200 950 0 1 {name=l186 lab=short_inputs_b}
-C {devices/lab_pin.sym} 1200 1010 0 1 {name=l187 lab=vss}
