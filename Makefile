@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LAYOUTS := cotlatch_preamp cotlatch_latch cotlatch_trim_dac cotlatch_core
+LAYOUTS := cotlatch_preamp cotlatch_latch cotlatch_trim_dac cotlatch_bias cotlatch_converter cotlatch_core cotlatch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout wiring sim crossings test unit pending signoff clean
@@ -33,6 +33,8 @@ build/layout/%.gds: layout/%.tcl
 
 # The core reads the drawn blocks that it places
 build/layout/cotlatch_core.gds: build/layout/cotlatch_preamp.gds build/layout/cotlatch_latch.gds
+build/layout/cotlatch.gds: build/layout/cotlatch_core.gds build/layout/cotlatch_trim_dac.gds \
+    build/layout/cotlatch_bias.gds build/layout/cotlatch_converter.gds
 
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl
 	@rm -f $@

@@ -1,5 +1,4 @@
 * cotlatch function bench
-.include ../spice/cotlatch.spice
 .include logic/cosim.sp
 
 .param vdd=1.8 vcm=1.1

@@ -59,6 +59,8 @@ for {set index 0} {$index < 64} {incr index} {
 #
 # The short sets both preamplifier inputs equal, so no input can null the
 # master. Its output is referred to the input by the gain about the null instead.
+# This deck is written here, so its probes name the master's outputs as the flat
+# extraction of the macro does.
 puts "measuring the threshold shift of the short"
 set null [expr {[lindex $thresholds 32] / 1000.0}]
 set map [list @above@ [expr {$null + 0.5e-3}] @below@ [expr {$null - 0.5e-3}] @null@ $null]
@@ -75,16 +77,16 @@ destroy all
 alter vcode5 dc = $&supply
 alter vdiff dc = @above@
 op
-let above = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+let above = v(xdut.xcore_master_p) - v(xdut.xcore_master_n)
 destroy all
 alter vdiff dc = @below@
 op
-let below = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+let below = v(xdut.xcore_master_p) - v(xdut.xcore_master_n)
 destroy all
 alter vdiff dc = 0
 alter vshort dc = $&supply
 op
-let shorted = v(xdut.xcore.master_p) - v(xdut.xcore.master_n)
+let shorted = v(xdut.xcore_master_p) - v(xdut.xcore_master_n)
 destroy all
 let gain = (above - below) / 1m
 let short_shift_mv = 1000 * (-shorted / gain - @null@)

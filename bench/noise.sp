@@ -1,5 +1,4 @@
 * cotlatch noise bench
-.include ../spice/cotlatch.spice
 
 .param vdd=1.8 vcm=1.1
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1 short=0

@@ -110,10 +110,10 @@ set bottom -53.2
 set clkp_x 24.2
 set clkn_x 25.4
 set clock_gap [list [expr {$clkp_x - 0.3}] [expr {$clkn_x + 0.3}]]
-set vdd_left 39.0
-set vdd_right 45.0
-set vss_left 45.8
-set vss_right 51.8
+set vdd_left 41.0
+set vdd_right 47.0
+set vss_left 47.8
+set vss_right 53.8
 
 puts "cotlatch_core: placing the blocks"
 place cotlatch_preamp xpreamp 0 0

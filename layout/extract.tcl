@@ -33,6 +33,10 @@ set channel [open $cell.spice]
 set text [read $channel]
 close $channel
 regsub -all {\sM=(\d+)} $text { m=\1 mult=\1} text
+
+# Name a block's inner nets as the sign-off's own extraction does, xcore_master_p for
+# xcore.master_p, so that a bench's probe reaches them
+regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.(?=[A-Za-z])} $text {\1_} text
 set channel [open $cell.spice w]
 puts -nonewline $channel $text
 close $channel

@@ -30,7 +30,6 @@ proc ::cotlatch::bench::deck {path title parameters body} {
     puts $channel "* $title"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel ".include $root/spice/cotlatch.spice"
     foreach {name value} $parameters {
         puts $channel ".param $name=$value"
     }

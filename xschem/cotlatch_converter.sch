@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CML to CMOS converter} 0 -620 0 0 0.4 0.4 {}
-T {wire loads are estimates, dropped once the cell is drawn} 0 -580 0 0 0.3 0.3 {}
+T {wiring capacitance comes from the extracted layout} 0 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -520 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -490 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -460 0 0 {name=p3 lab=ibias}
@@ -89,28 +89,3 @@ C {devices/lab_pin.sym} 520 170 0 1 {name=l53 lab=out}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l54 lab=middle}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l56 lab=vss}
-T {wire loads} 200 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 300 380 0 0 {name=C1 value=2f}
-C {devices/lab_pin.sym} 300 350 0 1 {name=l57 lab=left}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l58 lab=vss}
-C {devices/capa.sym} 400 380 0 0 {name=C2 value=2f}
-C {devices/lab_pin.sym} 400 350 0 1 {name=l59 lab=right}
-C {devices/lab_pin.sym} 400 410 0 1 {name=l60 lab=vss}
-C {devices/capa.sym} 500 380 0 0 {name=C3 value=2f}
-C {devices/lab_pin.sym} 500 350 0 1 {name=l61 lab=source}
-C {devices/lab_pin.sym} 500 410 0 1 {name=l62 lab=vss}
-C {devices/capa.sym} 600 380 0 0 {name=C4 value=2f}
-C {devices/lab_pin.sym} 600 350 0 1 {name=l63 lab=turn}
-C {devices/lab_pin.sym} 600 410 0 1 {name=l64 lab=vss}
-C {devices/capa.sym} 700 380 0 0 {name=C5 value=2f}
-C {devices/lab_pin.sym} 700 350 0 1 {name=l65 lab=stage}
-C {devices/lab_pin.sym} 700 410 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 800 380 0 0 {name=C6 value=1f}
-C {devices/lab_pin.sym} 800 350 0 1 {name=l67 lab=middle}
-C {devices/lab_pin.sym} 800 410 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 900 380 0 0 {name=C7 value=3f}
-C {devices/lab_pin.sym} 900 350 0 1 {name=l69 lab=out}
-C {devices/lab_pin.sym} 900 410 0 1 {name=l70 lab=vss}
-C {devices/capa.sym} 1000 380 0 0 {name=C8 value=2f}
-C {devices/lab_pin.sym} 1000 350 0 1 {name=l71 lab=ibias}
-C {devices/lab_pin.sym} 1000 410 0 1 {name=l72 lab=vss}

@@ -1,0 +1,30 @@
+* cotlatch macro decision bench
+.param vdd=1.8 vcm=1.1
+.param period=2n edge=1n offset=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1 short=0
+
+.include fixture/macro.sp
+.include fixture/code.sp
+
+* -50 mV, +2.5 mV, +50 mV, -2.5 mV on the first four sampling edges, at code 100000
+* Each level starts 0.2 ns after the edge before it; 2.5 mV clears the untrimmed nominal
+* threshold at this code.
+vpattern pattern 0 pwl(0 -50m 1.2n -50m 1.25n 2.5m 3.2n 2.5m 3.25n 50m 5.2n 50m 5.25n -2.5m)
+
+.control
+save clkp clkn out vdd
+tran 1p 8.5n 0 5p
+
+* time out to half the supply after the +2.5 mV and -2.5 mV edges
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+meas tran edge_up when v(clkp)=v(clkn) rise=2
+meas tran edge_down when v(clkp)=v(clkn) rise=4
+meas tran out_up when v(out)=$&half rise=1 td=2.9n
+meas tran out_down when v(out)=$&half fall=1 td=6.9n
+let valid_up = (out_up - edge_up) * 1e9
+let valid_down = (out_down - edge_down) * 1e9
+let valid_ns = (valid_up + valid_down + abs(valid_up - valid_down))/2
+print valid_up valid_down valid_ns
+.endc
+.end
