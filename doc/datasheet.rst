@@ -17,8 +17,11 @@ view                           file
 ============================== ===========================================================
 macro, transistor level        ``spice/cotlatch.spice``, ``spice/cotlatch_core.spice`` and the
                                leaf cells in ``xschem/``
-drawn preamplifier and latch   ``layout/cotlatch_preamp.tcl``, ``layout/cotlatch_latch.tcl``
-                               (Magic), built by ``make layout``
+drawn macro                    ``layout/cotlatch.tcl``, placing the drawn core
+                               (``layout/cotlatch_core.tcl``), trim DAC, bias mirror and
+                               converter (Magic), built by ``make layout`` into
+                               ``build/layout/cotlatch.gds`` with its LEF abstract
+                               ``build/layout/cotlatch.lef``
 calibration logic              ``rtl/cotlatch_calibration.sv``
 real-number model of the macro ``model/cotlatch.sv`` with ``model/cotlatch_corners.svh``
 logic implementation           ``flow/`` (stock OpenROAD flow on sky130hd)
@@ -334,8 +337,9 @@ What was not shown
   start-up row. The bias mirror is fed from the bench's reference current.
 - Noise is an estimate from ``.noise`` with the master in track, not a periodic noise analysis.
   The transient benches are noiseless.
-- Only the preamplifier and the latch are drawn. The bias mirror, the trim DAC, the converter
-  and the logic's connection to the macro are schematic or behavioural.
+- The extraction has capacitance only. Wire resistance is not extracted, so the supply drop
+  of a bank and the skew along its clock trunks are computed (see "Supply trunks in a bank"),
+  not simulated. The logic's connection to the macro is behavioural through d_cosim.
 - The flow's own LVS does not run on sky130hd as installed, and the flow's GDS was not taken
   through a DRC deck here. Magic's full rules report licon.8a errors inside some kit cells of
   that GDS (``dlygate4sd3_1``, ``clkdlybuf4s15_1``, ``conb_1``), which they report on those
@@ -367,44 +371,136 @@ bench:
 
 .. image:: plots/offsets.png
 
-Drawn cells
------------
+Layout
+------
 
+The macro is one Magic cell, 93.6 by 141.1 um. The core (preamplifier, master and slave) sits at
+the top with the trim DAC under the preamplifier, its outputs facing the loads. The bias mirror
+and the converter sit in the column on the right, under the supply trunks, with the converter
+next to the slave. Signals enter on the left edge and leave on the right edge. ``clkp``, ``clkn``,
+``vdd`` and ``vss`` run top to bottom as metal4 trunks with pins at the same x on both edges, so
+copies stacked in a bank abut and pass them on:
+
+================= ====== ===================== =====================================
+pin               layer  edge                  position, um from the preamplifier's
+                                               centre
+================= ====== ===================== =====================================
+``inp``, ``inn``  met4   left                  y = 4.7, 3.9
+``clkp``          met4   top and bottom        x = 24.2, trunk 0.6 um wide
+``clkn``          met4   top and bottom        x = 25.4, trunk 0.6 um wide
+``vdd``           met4   top and bottom        x = 41.0 to 47.0
+``vss``           met4   top and bottom        x = 47.8 to 53.8
+``short_inputs``  met3   right                 y = 12.0
+``out``           met3   right                 y = -18.0
+``trim[0:5]``     met2   right                 y = -61.4 to -65.9, 0.9 um apart
+``iref``          met2   right                 y = -79.9
+================= ====== ===================== =====================================
+
+The macro's left edge is at x = -37.755 and its right edge at x = 55.8, its top at y = 19.095
+and its bottom at y = -122.0. ``make layout`` writes its LEF abstract beside the GDS, with each
+pin on its metal and the rest of the metal as obstructions. Metal5 is left free.
+
+Supply trunks in a bank
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trunk is 6 um of metal4, which carries one macro with no measurable drop. The extraction
+has no resistance, so the figures here are computed from the kit's typical sheet resistance
+(47 mohm a square for metal4, 29 mohm for metal5). Fifteen copies stacked into a bank are
+2117 um long and draw about 28 mA. Fed from both ends, the copy in the middle sees
+I R / 8 of drop on each rail, 58 mV with the trunks alone. The macro therefore leaves metal5
+free over its whole area for straps that the bank draws over the trunks. With a metal5 strap of
+18 um on each rail, the drop at the middle copy falls to 10 mV a rail. The clock trunks are fed
+by the bank at its middle copy.
+
+Areas
+~~~~~
+
+=================== ================ ============
+cell                size, um          area, um²
+=================== ================ ============
+preamplifier        75.5 x 67.8       5120
+latch (used twice)  11.0 x 39.9       439.8
+trim DAC            73.2 x 65.1       4760.5
+bias mirror         17.4 x 15.6       271.4
+converter           14.2 x 17.6       249.9
+core                91.6 x 72.3       6619
+macro               93.6 x 141.1      13200
+=================== ================ ============
+
+The areas of the drawn cells come from ``signoff run`` on their own configurations. The macro is
+over the 8000 um² aimed at for a bank. Most of it is the preamplifier's input short (mainly
+deep n-well spacing) and the trim DAC, where a ring of L = 16 um dummy units around four columns
+takes 86 of its 164 units. A PMOS-only short, with no deep n-well, was not drawn: at ss, -40 C
+and vcm 1.0 V a 10/0.15 um PMOS with its body on its source has a threshold of 1.02 V against
+1.0 V of gate drive, and passed 0.10 uA at 1 mV across it, about 10 Mohm against the 1.5 kohm
+budget (one ``.op`` run with the kit's ss models).
+
+Drawn cells
+~~~~~~~~~~
+
+.. image:: plots/cotlatch.png
+.. image:: plots/cotlatch_core.png
 .. image:: plots/cotlatch_preamp.png
 .. image:: plots/cotlatch_latch.png
+.. image:: plots/cotlatch_trim_dac.png
+.. image:: plots/cotlatch_bias.png
+.. image:: plots/cotlatch_converter.png
 
 The pictures are made by ``doc/plots/layout.py`` from the GDS that ``make layout`` builds. The
-preamplifier (5120 um²) has a cross-quad input pair with dummies, side-by-side loads with dummy
-ends, and the tail mirror and its diode in one array. Its input short is one row of four
-switches for each side, drawn as mirror images, with the NMOS switches in isolated p-wells over
-one deep n-well tied to ``vdd``. The latch (440 um², used twice) has an interdigitated track
-pair, a common-centroid cross pair, a symmetric clock pair and neutralizing dummies, with the
-tail and its diode in one array, and is drawn mirror-symmetric about its output axis.
+preamplifier has a cross-quad input pair with dummies, side-by-side loads with dummy ends, and
+the tail mirror and its diode in one array. Its input short is one row of four switches for each
+side, drawn as mirror images, with the NMOS switches in isolated p-wells over one deep n-well
+tied to ``vdd``. The latch has an interdigitated track pair, a common-centroid cross pair, a
+symmetric clock pair and neutralizing dummies, with the tail and its diode in one array, and is
+drawn mirror-symmetric about its output axis. The trim DAC's unit sinks, its 13-unit reference
+and its half unit form one array in two mirrored columns, each binary group spread so that its
+centroid falls on the array's centre, ringed by dummy units, with the switches and inverters
+along the edge that faces the loads. The bias mirror's legs share a centroid with their diode,
+and the converter's pair and loads are interdigitated about its centre line.
 
-The drawn cells are simulated from the project's own Magic extraction (``layout/extract.tcl``),
-which merges the parallel fingers of each device into one kit device. Extracted wiring
-capacitance of the core's signal nets, from ``make layout``:
+Every drawn cell has its own configuration in ``signoff/`` with one row on that cell alone, DRC
+and LVS. The cells are simulated from the project's own Magic extraction
+(``layout/extract.tcl``), which merges the parallel fingers of each device into one kit device.
 
-======================================================================= ============= =============
-net                                                                     positive side negative side
-======================================================================= ============= =============
-preamplifier outputs (``pre_p``, ``pre_n``)                             17.39 fF      17.17 fF
-preamplifier gates (``gp``, ``gn``)                                     43.00 fF      43.08 fF
-latch outputs (``qp``, ``qn``; the master's ``master_p``, ``master_n``) 17.21 fF      17.17 fF
-latch inputs (``dp``, ``dn``)                                           2.68 fF       2.43 fF
-======================================================================= ============= =============
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
 
-The threshold at code 32 of the nominal core, from the ``decide`` bench on the schematic
-(``signoff sim signoff/cotlatch.toml decide --schematic``) and on the extracted layout (CI
-run), differs by at most 0.063 mV, which is the offset that the layout adds:
+``make wiring`` prints what the core and the macro add to each net that they wire between
+blocks, over the blocks' own extraction, and fails when a pair is outside its bound. The core's
+clock taps are extracted with the trunks cut away, so that each latch's taps come out apart.
+From ``make wiring`` on the commit of the CI run:
 
-============== ========= =========
-corner, vcm    schematic extracted
-============== ========= =========
-tt, 1.0 V      0.645 mV  0.621 mV
-tt, 1.2 V      0.621 mV  0.598 mV
-ss_cold, 1.0 V 0.598 mV  0.598 mV
-ss_cold, 1.2 V 0.559 mV  0.574 mV
-ff_hot, 1.0 V  0.699 mV  0.762 mV
-ff_hot, 1.2 V  0.668 mV  0.731 mV
-============== ========= =========
+==================================== ========= ========= ======== ======== ========= =========
+pair                                 total +   total -   added +  added -  diff, fF  bound
+==================================== ========= ========= ======== ======== ========= =========
+``pre_p``, ``pre_n`` in the macro    28.53 fF  28.40 fF  5.35 fF  5.69 fF  0.33      0.5 fF,
+                                                                                     10 fF each
+``master_p``, ``master_n``           22.39 fF  22.28 fF  2.50 fF  2.68 fF  0.18      0.5 fF
+slave outputs into the converter     22.18 fF  22.25 fF  1.55 fF  1.70 fF  0.15      0.5 fF
+master ``clkp``, ``clkn`` taps       4.77 fF   5.17 fF   0.944 fF 0.942 fF 0.2 %     2 %
+slave ``clkp``, ``clkn`` taps        5.14 fF   4.73 fF   0.910 fF 0.906 fF 0.5 %     2 %
+==================================== ========= ========= ======== ======== ========= =========
+
+The totals hold each block's own wiring, so they differ more than the added parts: the
+preamplifier's outputs alone differ by 0.22 fF and a latch's clock buses by 0.40 fF.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+The ``pins`` bench of ``signoff/cotlatch_macro.toml`` drives each pin straight from a source at
+its bias (inputs at the corner's common mode, the clock held in track with ``clkp`` at 0.7 V) and
+reads the capacitance at 100 MHz from the source current, on the extracted macro:
+
+======== ======== ======== ========
+pin      tt       ss_cold  ff_hot
+======== ======== ======== ========
+``inp``  744 fF   739 fF   741 fF
+``inn``  460 fF   444 fF   461 fF
+``clkp`` 84 fF    81 fF    89 fF
+``clkn`` 70 fF    75 fF    71 fF
+======== ======== ======== ========
+
+``inp`` carries the shorting switch's wells and the strap that feeds the shorting switch, so it
+presents about 280 fF more than ``inn``; behind 50 ohm that is 14 ps of extra time constant. The
+clock pins differ with the clock's state, because the clock pair's conducting side carries more
+gate capacitance; size the clock driver for the larger.

@@ -139,3 +139,68 @@ otherwise; the crossing runs are in ``doc/crossings.rst``.
      - The CI run named in the README: 58.4 CPU-minutes in all (user and system). At tt, the faster ``calibrate`` held the same codes as the
        earlier settings on two mismatch samples, with thresholds within 9 uV (62 s against
        335 s of CPU for one sample, schematic).
+
+Drawn core and macro
+--------------------
+
+A later review of the landed design found the first finding below, and a review of the plan for
+the drawn macro and the recalibration mode found the others. The recalibration mode is not built
+yet, so its findings stand in its row of the pending list. The figures come from the runs named
+in each row, on the extracted macro unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core's wires between its blocks were ideal: ``spice/cotlatch_core.spice`` joined the
+       drawn preamplifier and latch, so no "extracted core" figure held the wires from the
+       preamplifier to the master, from the master to the slave, from the trim DAC onto the
+       loads, or the clock pair to both latches
+     - major
+     - The core is drawn as one cell (``layout/cotlatch_core.tcl``) with every wire between its
+       blocks, and the macro (``layout/cotlatch.tcl``) places the core, the trim DAC, the bias
+       mirror and the converter. The models configuration simulates the macro's flat
+       extraction for every row.
+     - ``make wiring`` in CI: the drawn wiring adds 5.35 and 5.69 fF to ``pre_p`` and ``pre_n``
+       (0.33 fF apart), the master's outputs differ by 0.18 fF and the slave's by 0.15 fF, and
+       each latch's clock taps by 0.2 % and 0.5 %. ``signoff/cotlatch_core.toml``:
+       ``core_decision`` 248 ps at tt (``signoff sim``, 23 December 2026). The threshold at code
+       32 at tt, vcm 1.0 and 1.2 V (``decide``): 0.621 and 0.598 mV with ideal wires, 0.621 and
+       0.629 mV with the drawn core, 0.652 and 0.598 mV on the drawn macro, so the wiring moves
+       it by at most 0.031 mV.
+   * - ``done`` rises on the edge that releases the short, while the input chain still settles
+     - major
+     - Part of the recalibration mode: release the short and set the code on one edge and raise
+       ``done`` one cycle later.
+     - Not built; row ``recalibration`` of ``signoff/pending``.
+   * - A clock gate of the search registers drops the one-cycle start pulse
+     - major
+     - Part of the recalibration mode: the gate's enable is "searching, or a start pulse".
+     - Not built; row ``recalibration`` of ``signoff/pending``.
+   * - A fast input leaks through the short during a recalibration
+     - major
+     - Part of the recalibration mode: the pins must be quiet or slow, and a tone is measured at
+       20, 60 and 125 MHz.
+     - Not built; row ``recalibration`` of ``signoff/pending``.
+   * - A 1 % matching target for the new wires cannot be met, since the drawn cells alone differ
+       by 0.2 fF of 17 fF
+     - minor
+     - The drawn wiring of each pair is bounded instead: equal within 0.5 fF, and at most 10 fF
+       on ``pre_p`` and ``pre_n``; each latch's clock taps within 2 %.
+     - ``make wiring``, which fails CI on a missed bound (figures in the first row).
+   * - Clock and supply pins on the top edge alone would face the next copy's bottom pins in a
+       stacked bank
+     - minor
+     - The clock pair and the supplies run as vertical metal4 trunks through the macro with pins
+       at the same x on its top and bottom edges; ``out``, ``iref``, ``trim`` and
+       ``short_inputs`` leave on the right edge.
+     - ``signoff/cotlatch_macro.toml``: DRC, LVS and the LEF abstract's pins pass
+       (SIGNOFF PASS, 23 December 2026).
+   * - An upward drift of d steps takes d + 2 trials, not d + 1
+     - minor
+     - Part of the recalibration mode's cycle count.
+     - Not built; row ``recalibration`` of ``signoff/pending``.

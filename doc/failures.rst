@@ -140,3 +140,58 @@ than the circuit's.
 
 Fix: the ``model`` bench measures the threshold shift with the inputs shorted at code 32
 (-0.416 mV at tt, extracted core), and the model adds it while ``short_inputs`` is high.
+
+Bias mirror legs short at ss_cold
+---------------------------------
+
+The first drawn bias mirror missed its own row, each leg within 10 % of its design current, at
+ss, -40 C and 1.71 V: the legs ran 14.2 % low on the extracted cell and 12.8 % low on the
+schematic (``bias`` bench). The 8/1 um PMOS diode needed 1.47 V of the supply there, which left
+the NMOS mirror that feeds it 0.23 V against a saturation voltage of 0.21 V, and the pair's 2 um
+fingers added output conductance.
+
+Fix: every PMOS width doubled (diode 16/1 um, legs 8/1 um, slave leg 6.4/1 um) and the NMOS pair
+drawn at 8 um in 4 um fingers. The diode then needs 1.38 V and the mirror has 0.32 V against
+0.16 V, and the row reads 4.3 % at tt, 7.5 % at ss_cold and 2.1 % at ff_hot, extracted.
+
+Converter delay of the first drawn cut
+--------------------------------------
+
+The first drawn converter spread its output stage across the cell, so the stage and middle nets
+ran 14 um side by side and middle carried 8.7 fF; its delay from a CML step to ``out`` was
+0.380 ns at tt (``converter`` bench, extracted). Moving the output stage into columns next to
+its driver gave 0.300 ns at tt and 0.346 ns at ss_cold, against 0.252 ns on the schematic. The
+rest is the devices' own drain and gate capacitance. The row's first limit, 0.3 ns, had no
+budget behind it. It now takes the converter's share of the specification's 1 ns from the
+sampling edge to a valid ``out``: 0.4 ns for the converter beside 0.6 ns for the core's own
+``core_decision`` row.
+
+Trim DAC taps and output balance
+--------------------------------
+
+The first drawn trim DAC failed Magic's LU.2 rule (every diffusion within 15 um of a tap) in 126
+places, because the ring alone leaves the middle rows of a 65 by 73 um array about 17 um from a
+tap. A tap column now runs between each dummy column and its active column and one on the axis.
+Its first extraction also gave 2.90 fF on ``outp`` against 2.72 fF on ``outn``, because the
+metal2 gate lines of the ``outp`` switches coupled into the ``outp`` bus. A vss shield under the
+switch row and metal3 gate lines continued on both sides of the axis left 3.108 fF against
+3.109 fF.
+
+Macro supply and probe faults
+-----------------------------
+
+The first drawn macro passed LVS, but the sign-off's check of hidden opens found the trim DAC's
+devices joined to ``vss`` only through the substrate. The via stacks meant for the DAC's vss ring
+sat 0.44 um above the ring's metal1, which is 0.23 um high, and met nothing. They now sit on the
+ring's centre line. The same run found the ``noise`` and ``trim`` benches unable to probe the
+master's outputs, because the project's extraction named inner nets ``xcore.master_p`` where the
+sign-off rewrites a probe to ``xcore_master_p``. The extraction now names them as the sign-off
+does.
+
+Clock taps of the drawn core unequal
+------------------------------------
+
+The first drawn core tapped each latch's clock buses with wires of 6.3 to 7.0 um, and the slave's
+track tap ran 1.1 um from its hold tap. The extracted taps differed by 4 % on the master and 9 %
+on the slave (``make wiring``), against 2 %. The taps were moved along their buses until each is
+6.5 um long, and the slave's track tap was raised 1.4 um, which left 0.2 % and 0.5 %.

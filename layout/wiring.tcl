@@ -1,8 +1,8 @@
-# Wiring capacitance of the drawn core
+# Wiring capacitance of the drawn core and macro
 
-# Run from the project's root after make layout. Prints each net that the core wires between
-# its blocks, what the core adds to it over the blocks' own extraction, and each pair's
-# mismatch, and fails when a pair or a net is outside its bound.
+# Run from the project's root after make layout. Prints each net that the core or the macro
+# wires between its blocks, what that level adds to it over the blocks' own extraction, and
+# each pair's mismatch, and fails when a pair or a net is outside its bound.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cotlatch::wiring
@@ -13,11 +13,14 @@ proc caps {cell} {
 }
 
 # Read the extractions
-puts "reading the extracted core, its clock taps and its blocks"
+puts "reading the extracted macro, core, clock taps and blocks"
+set macro [caps cotlatch]
 set core [caps cotlatch_core]
 set taps [caps cotlatch_core_taps]
 set preamp [caps cotlatch_preamp]
 set latch [caps cotlatch_latch]
+set dac [caps cotlatch_trim_dac]
+set converter [caps cotlatch_converter]
 
 # List each pair: a name, its two nets with their pieces, and the bounds
 # Bounds are in fF on what the core adds: the pair's difference, and the larger's size;
@@ -35,6 +38,12 @@ set pairs [list \
     [list "slave clkp / clkn" \
         [list $taps xslave.ck_track [list $latch ck_track]] \
         [list $taps xslave.ck_hold [list $latch ck_hold]] % 2.0 {}] \
+    [list "pre_p / pre_n, macro" \
+        [list $macro pre_p [list $preamp outp $latch dp $dac outp]] \
+        [list $macro pre_n [list $preamp outn $latch dn $dac outn]] fF 0.5 10.0] \
+    [list "qp / qn, macro" \
+        [list $macro xcore_qp [list $latch qp $converter inp]] \
+        [list $macro xcore_qn [list $latch qn $converter inn]] fF 0.5 {}] \
 ]
 
 # Print the table and judge each pair

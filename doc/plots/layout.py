@@ -8,7 +8,8 @@ import klayout.lay as lay
 root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-for cell in ("cotlatch_preamp", "cotlatch_latch"):
+for cell in ("cotlatch_preamp", "cotlatch_latch", "cotlatch_trim_dac", "cotlatch_bias",
+             "cotlatch_converter", "cotlatch_core", "cotlatch"):
     # Load the cell with every level of its hierarchy shown
     view = lay.LayoutView()
     view.load_layout(os.path.join(root, "build/layout", cell + ".gds"), 0)

@@ -40,8 +40,10 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
 `signoff`, the sign-off tool of this project. Only SIGNOFF PASS on the last line of
 `signoff run` is signed off; SIGNOFF OPEN means that what failed is listed in `signoff/pending`.
 
+    make layout       # the drawn cells, the core and the macro, with the macro's LEF abstract
+    make wiring       # the wiring capacitance that the core and the macro add, with its bounds
     make sim          # the function bench at tt
-    make test         # the tcltest suite, then signoff run on each configuration in signoff/
+    make test         # the tcltest suite, the wiring bounds, then signoff run on each configuration in signoff/
     make crossings    # the shortest benches at the crossing corners, outside CI
     make model-runs   # the model's long calibration and error-rate records, outside CI
 
@@ -66,7 +68,7 @@ the runs that cover them, `doc/failures.rst` the design failures met so far, and
 |---|---|
 | `xschem/` | leaf cells: bias, preamplifier with input short, trim DAC, latch, converter |
 | `spice/` | `cotlatch_core` and the macro `cotlatch` |
-| `layout/` | Magic scripts of the preamplifier and the latch, and their extraction |
+| `layout/` | Magic scripts of every block, the core and the macro, their extraction, and the wiring capacitance report |
 | `rtl/` | calibration logic |
 | `model/` | real-number model of the macro, its corner file and the generator of that file |
 | `flow/` | stock OpenROAD flow of the logic on sky130hd |
