@@ -18,7 +18,9 @@ set fixture ".include \$ROOT/bench/fixture/macro.sp\n.include \$ROOT/bench/fixtu
 #
 # The deck's own includes of the macro and its default parameters are dropped,
 # so that the sign-off header sets the corner's supply and common mode. A
-# control block given here takes the place of the deck's own.
+# control block given here takes the place of the deck's own. Probes of the
+# master's outputs take the flat names of the extracted macro, as the sign-off
+# does for a plain deck.
 proc run_deck {source name title {control ""}} {
     global folder root
     set channel [open $source]
@@ -33,7 +35,8 @@ proc run_deck {source name title {control ""}} {
                 || [string trim $line] eq ".end"} {
             continue
         }
-        lappend body [string map [list ".include fixture/" ".include $root/bench/fixture/"] $line]
+        lappend body [string map [list ".include fixture/" ".include $root/bench/fixture/" \
+            xdut.xcore.master_ xdut.xcore_master_] $line]
     }
     cotlatch::bench deck $folder/$name.sp $title {} [join $body \n]
     set session [cotlatch::ngspice open $folder/$name.sp $folder/$name.log]
@@ -59,8 +62,6 @@ for {set index 0} {$index < 64} {incr index} {
 #
 # The short sets both preamplifier inputs equal, so no input can null the
 # master. Its output is referred to the input by the gain about the null instead.
-# This deck is written here, so its probes name the master's outputs as the flat
-# extraction of the macro does.
 puts "measuring the threshold shift of the short"
 set null [expr {[lindex $thresholds 32] / 1000.0}]
 set map [list @above@ [expr {$null + 0.5e-3}] @below@ [expr {$null - 0.5e-3}] @null@ $null]
