@@ -110,43 +110,54 @@ trim span ends at code 0 or 63, with ``done`` raised. The trim DAC's bias line c
 Performance
 -----------
 
-Each figure below comes from the CI run of 23 December 2026 on commit 6eeff7f (``.ci/run`` in a
+Each figure below comes from the CI run of 23 December 2026 on commit 9a2eac8 (``.ci/run`` in a
 fresh clone, whose ``make test`` runs ``signoff run`` on each configuration), at the three
 corners of the specification: tt (1.8 V, 27 C, vcm 1.1 V), ss_cold (ss, 1.71 V, -40 C, high
 resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors). Where a
 bench runs at vcm 1.0 and 1.2 V, the worse of the two is given. The source column says what was
-simulated: "extracted core" means that the preamplifier and the latch are the extracted layout
-while the bias mirror, the trim DAC and the converter are schematics with junction areas and
-estimated wire loads, and the logic runs through d_cosim with Icarus.
+simulated. "Extracted macro" means the flat extraction of the drawn macro, with every block and
+every wire between them, with the logic through d_cosim with Icarus where the bench has it. The
+kit's buffers and flip-flop that the benches put around the macro are the kit's SPICE netlists,
+which is why ``signoff`` reports these rows as met "on the schematic".
 
 ================================================== ========================= ===== ======= ====== ============================ ===================
 figure                                             limit                     tt    ss_cold ff_hot source                       bench
 ================================================== ========================= ===== ======= ====== ============================ ===================
-function errors after calibration                  at most 0                 0     0       0      extracted core               ``function``
-calibration cycles, enable to done                 at most 64                45    45      45     extracted core               ``function``
-power deciding at 500 MS/s, mW                     at most 5                 3.41                 extracted core               ``function``
-decision errors, threshold +-1 mV                  at most 0                 0     0       0      extracted core               ``decide``
-latest valid time after the edge, ns               at most 1                 0.451 0.507   0.443  extracted core               ``decide``
-decision errors, input moving 1 ns before the edge at most 0, own row        0     0       0      extracted core               ``decide_settling``
-decision errors at 1 GS/s                          at most 0, stretch        0     0       0      extracted core               ``decide_fast``
-trim span below the centre, mV                     at least 20               26.41 23.41   29.30  extracted core               ``trim``
-trim span above the centre, mV                     at least 20               26.43 23.42   29.32  extracted core               ``trim``
-trim monotonic                                     at least 1                1     1       1      extracted core               ``trim``
-largest trim step, nominal, mV                     at most 1.2               0.897 0.797   0.998  extracted core               ``trim``
-largest trim step, worst of 8 samples, mV          at most 1.2, own row      0.919 0.866   0.990  extracted core               ``trim``
-input-referred noise, mV rms (estimate)            at most 0.8               0.208 0.177   0.250  extracted core               ``noise``
-offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.379 0.223   0.379  extracted core               ``calibrate``
-offset before trim, largest of 8 samples, mV       printed                   6.32  5.61    7.29   extracted core               ``calibrate``
-offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.254 0.231   0.285  extracted core               ``calibrate_tone``
-model decision time error at 1 mV, %               at most 20                1.30  0.95    1.53   model against extracted core ``model``
+function errors after calibration                  at most 0                 0     0       0      extracted macro              ``function``
+calibration cycles, enable to done                 at most 64                45    45      45     extracted macro              ``function``
+power deciding at 500 MS/s, mW                     at most 5                 3.52                 extracted macro              ``function``
+decision errors, threshold +-1 mV                  at most 0                 0     0       0      extracted macro              ``decide``
+latest valid time after the edge, ns               at most 1                 0.501 0.552   0.492  extracted macro              ``decide``
+decision errors, input moving 1 ns before the edge at most 0, own row        0     0       0      extracted macro              ``decide_settling``
+decision errors at 1 GS/s                          at most 0, stretch        0     9       0      extracted macro              ``decide_fast``
+trim span below the centre, mV                     at least 20               26.64 23.83   29.46  extracted macro              ``trim``
+trim span above the centre, mV                     at least 20               26.65 23.84   29.47  extracted macro              ``trim``
+trim monotonic                                     at least 1                1     1       1      extracted macro              ``trim``
+largest trim step, nominal, mV                     at most 1.2               0.904 0.812   1.004  extracted macro              ``trim``
+largest trim step, worst of 8 samples, mV          at most 1.2, own row      0.920 0.886   0.987  extracted macro              ``trim``
+input-referred noise, mV rms (estimate)            at most 0.8               0.200 0.170   0.241  extracted macro              ``noise``
+offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.434 0.371   0.449  extracted macro              ``calibrate``
+offset before trim, largest of 8 samples, mV       printed                   5.16  4.76    5.77   extracted macro              ``calibrate``
+offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.223 0.238   0.223  extracted macro              ``calibrate_tone``
+model decision time error at 1 mV, %               at most 20                0.96  1.02    1.38   model, extracted macro       ``model``
+macro decision, 2.5 mV at code 100000, ns          at most 1, own row        0.435 0.491   0.422  extracted macro              ``macro``
+core decision to 0.2 V at the slave, ps            at most 600, own row      252   226     301    extracted core               ``core``
 preamplifier gain, cell alone                      at least 3.3, own row     5.07  5.88    4.31   extracted preamplifier       ``preamp``
 latch regeneration time constant, ps               at most 70, own row       51.0  44.0    59.9   extracted latch              ``latch``
+trim DAC step error, worst of 8 samples, units     at most 0.5, own row      0.168 0.249   0.130  extracted trim DAC           ``trim_dac``
+bias leg current error, worst leg, %               at most 10, own row       4.32  7.50    2.07   extracted bias mirror        ``bias``
+converter delay from a CML step, ns                at most 0.4, own row      0.300 0.346   0.262  extracted converter          ``converter``
 logic bench failures                               at most 0                 0                    RTL and model                ``logic``
 unknown logic outputs after reset                  at most 0                 0                    RTL                          ``logic``
 routing violations                                 at most 0                 0                    stock flow                   ``flow``
 setup slack, slow and fast, ns                     at least 0                0.146                stock flow                   ``flow``
 hold slack, slow and fast, ns                      at least 0                0.102                stock flow                   ``flow``
 ================================================== ========================= ===== ======= ====== ============================ ===================
+
+The 1 GS/s pattern, a stretch target that gates nothing, gave 9 errors at ss_cold with vcm 1.0 V
+on the extracted macro; on the extracted core with schematic blocks it had given none. The
+drawn converter is about 90 ps slower than its schematic at that corner, which takes the
+output past the next edge at 1 ns.
 
 The logic's and the flow's figures come from one run each, which no transistor corner bears
 on. The flow's slacks are the worst of its slow and fast Liberty corners.
@@ -163,20 +174,23 @@ Offset before and after trim
 The ``calibrate`` bench runs 8 fixed-seed mismatch samples at each corner. It calibrates from
 reset with +10 mV at the pins, then holds the final code and bisects the threshold there and at
 codes 31 and 32. The offset before trim is the mean of the thresholds at codes 31 and 32.
-Magnitudes in mV, extracted core:
+Magnitudes in mV, extracted macro:
 
 ====== ========= ======== ============== ============= ============= ============
 sample tt before tt after ss_cold before ss_cold after ff_hot before ff_hot after
 ====== ========= ======== ============== ============= ============= ============
-1      3.31      0.379    2.57           0.098         4.27          0.144
-2      0.41      0.043    0.53           0.098         0.21          0.277
-3      6.32      0.121    5.61           0.019         7.29          0.379
-4      1.24      0.012    0.99           0.121         1.44          0.082
-5      3.06      0.144    2.84           0.137         3.39          0.176
-6      0.77      0.324    0.27           0.137         2.58          0.238
-7      1.07      0.231    1.21           0.012         0.77          0.293
-8      4.77      0.176    4.36           0.223         5.13          0.207
+1      1.65      0.410    1.66           0.223         1.73          0.449
+2      2.57      0.434    2.59           0.160         2.41          0.098
+3      1.47      0.168    1.36           0.152         1.48          0.043
+4      1.99      0.121    2.30           0.363         1.47          0.098
+5      5.16      0.395    4.76           0.371         5.77          0.262
+6      2.01      0.184    1.84           0.184         2.41          0.043
+7      0.46      0.059    0.48           0.098         0.33          0.137
+8      1.61      0.356    1.74           0.207         1.45          0.074
 ====== ========= ======== ============== ============= ============= ============
+
+The samples draw their mismatch in the order of the extracted netlist's devices, so the same
+seed gives other offsets on the macro than it gave on the earlier extracted core.
 
 Input settling
 ~~~~~~~~~~~~~~
@@ -184,17 +198,18 @@ Input settling
 An input must have moved to its new value 0.85 ns before the sampling edge. With the input
 moving 0.85 ns before each edge, the ``decide_settling`` bench gave 0 errors at ss_cold with
 vcm 1.0 V, the slowest case, and 12 errors with 0.8 ns. At tt and ff_hot 0.7 ns still gave
-0 errors. These are single runs of that bench with its advance changed, on the extracted core.
+0 errors. These are single runs of that bench with its advance changed, on the extracted core
+of commit 6eeff7f with schematic blocks around it; they were not repeated on the macro.
 The CI run holds the case at 1 ns, half a period at 500 MS/s, at every corner and both
 common modes.
 
 Power
 ~~~~~
 
-The macro draws 3.41 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
+The macro draws 3.52 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
 included). The calibration logic adds 0.48 mW at the flow's slow corner and 0.70 mW at its fast
 corner, from the stock flow's power report with its default switching activity. The logic has
-no clock gate, so this is drawn while it is idle too. Together that is 4.11 mW at most, against
+no clock gate, so this is drawn while it is idle too. Together that is 4.22 mW at most, against
 the 5 mW of the specification, whose power row covers the macro alone.
 
 Real-number model
@@ -233,7 +248,7 @@ is a decision with an unknown code or an overdrive of exactly zero. A testbench 
 ``offset_mv`` and ``noise_sigma_mv`` inside the instance while it runs, and may call
 ``quiet_threshold_mv(code, shorted)`` for the threshold without noise.
 
-The figures come from the ``model`` bench, which runs at each corner on the extracted core. It
+The figures come from the ``model`` bench, which runs at each corner on the extracted macro. It
 nulls the master at every code (as the ``trim`` bench does), refers the noise to the input (as
 the ``noise`` bench does), bisects the threshold at code 32 to 2 uV and times decisions at 1, 2,
 5 and 100 mV of either sign, each after 50 mV of the other sign. The short shift is the master's
@@ -242,16 +257,17 @@ null. Tau comes from 2 and 5 mV,
 where the master is still linear when the clock rises, and the fixed delays from 100 mV. The
 swing is where the log line through the 2 mV times meets the fixed delay. The bench then runs
 the model in Icarus at the same overdrives and compares the decision times at 1 mV, which the
-fit has not used. ``model/corners.tcl`` writes the corner file from a run's fits. In the table
+fit has not used. ``model/corners.tcl`` writes the corner file from a run's fits; the committed
+file holds the fits of the CI run named above. In the table
 below, pairs are for the rising and the falling output, and the second tau column is the slope
 measured on the transistors between 1 and 2 mV, beside the fitted one.
 
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
 corner  tau, ps tau 1-2 mV, ps fixed delay, ps swing, mV offset, mV short shift, mV noise, mV 1 mV transistors, ps 1 mV model, ps error, %
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
-tt      27.1    31.1           336 / 351       11.3      0.179      -0.416          0.206     407 / 417            402 / 417      1.30
-ss_cold 24.0    29.0           380 / 427       7.5       0.200      -0.380          0.177     433 / 478            429 / 475      0.95
-ff_hot  32.0    35.7           308 / 304       14.9      0.266      -0.451          0.246     400 / 390            394 / 390      1.53
+tt      26.6    31.0           381 / 401       11.5      0.203      -0.420          0.198     450 / 468            446 / 466      0.96
+ss_cold 22.9    27.8           419 / 471       8.1       0.165      -0.388          0.170     472 / 521            467 / 519      1.02
+ff_hot  32.7    36.8           350 / 348       14.7      0.237      -0.454          0.237     444 / 435            438 / 435      1.38
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
 
 The fitted tau is a slope of the whole macro's decision time against the log of its input,
@@ -262,23 +278,22 @@ Long model runs
 ~~~~~~~~~~~~~~~
 
 ``make model-runs`` runs two records on the model at each corner, too long for CI, with the
-corner file above. The figures below come from that target on commit 6eeff7f.
+corner file above. The figures below come from that target on the corner file of commit
+9a2eac8's CI run (10 s of wall time with three jobs).
 
-The first calibrates 1000 offsets drawn from a normal distribution of 3.37 mV rms, the rms of
+The first calibrates 1000 offsets drawn from a normal distribution of 2.49 mV rms, the rms of
 the 24 offsets before trim of the CI run, with the model's noise in every vote. The
 residual is the noiseless threshold at the held code:
 
 ======= ========= ========== ================= ========================== ================
 corner  mean, mV  sigma, mV  median size, mV   99th percentile size, mV   worst size, mV
 ======= ========= ========== ================= ========================== ================
-tt      -0.003    0.269      0.219             0.580                      0.692
-ss_cold -0.013    0.242      0.200             0.541                      0.633
-ff_hot  -0.014    0.294      0.232             0.651                      0.711
+tt      -0.016    0.267      0.208             0.558                      0.671
+ss_cold -0.011    0.248      0.200             0.518                      0.593
+ff_hot  -0.014    0.297      0.231             0.636                      0.704
 ======= ========= ========== ================= ========================== ================
 
-Noise in the votes moved the held code by one step from the noiseless code in 101 of the
-1000 calibrations at tt, 92 at ss_cold and 99 at ff_hot, and never by more. No residual came
-near the 1.5 mV limit.
+No residual came near the 1.5 mV limit.
 
 The second decides 100000 inputs of alternating sign at each overdrive, reading ``out`` just
 before the next edge, and compares the error rate with the Gaussian tail of the model's noise:
@@ -287,18 +302,18 @@ before the next edge, and compares the error rate with the Gaussian tail of the 
 overdrive, mV   tt         tt tail    ss_cold    ss_cold    ff_hot     ff_hot
                                                  tail                  tail
 =============== ========== ========== ========== ========== ========== ==========
-0.1             3.12e-1    3.14e-1    2.85e-1    2.86e-1    3.41e-1    3.42e-1
-0.2             1.66e-1    1.66e-1    1.29e-1    1.29e-1    2.09e-1    2.08e-1
-0.3             7.17e-2    7.30e-2    4.38e-2    4.48e-2    1.11e-1    1.12e-1
-0.5             7.45e-3    7.68e-3    1.91e-3    2.33e-3    2.11e-2    2.11e-2
-0.7             3.2e-4     3.5e-4     3e-5       3.7e-5     2.22e-3    2.23e-3
-1.0             1e-5       6.3e-7     0          7.6e-9     3e-5       2.4e-5
+0.1             3.06e-1    3.07e-1    2.77e-1    2.78e-1    3.35e-1    3.36e-1
+0.2             1.57e-1    1.57e-1    1.19e-1    1.19e-1    2.00e-1    1.99e-1
+0.3             6.39e-2    6.53e-2    3.74e-2    3.85e-2    1.02e-1    1.02e-1
+0.5             5.63e-3    5.87e-3    1.20e-3    1.60e-3    1.71e-2    1.73e-2
+0.7             1.9e-4     2.1e-4     2e-5       1.8e-5     1.52e-3    1.55e-3
+1.0             0          2.3e-7     0          1.9e-9     1e-5       1.2e-5
 =============== ========== ========== ========== ========== ========== ==========
 
 Each pair of columns gives the simulated error rate and the Gaussian tail. No decision was
-late, because the decision time at 0.1 mV (about 0.47 ns at tt) is still far from the next
-edge, so the errors follow the noise alone. At 1 mV the counts are too small to compare: tt had
-one error in 100000 decisions where the tail predicts 0.06.
+late, because the decision time at 0.1 mV is still far from the next edge, so the errors follow
+the noise alone. At 1 mV the counts are too small to compare: ff_hot had one error in 100000
+decisions where the tail predicts 1.2.
 
 Calibration logic
 -----------------
@@ -357,12 +372,12 @@ Plots
 
 The curves are drawn by ``doc/plots/datasheet.py`` from the CI run's folder.
 
-Decision time against overdrive, extracted core (markers) and model (lines), from the CI run's
+Decision time against overdrive, extracted macro (markers) and model (lines), from the CI run's
 ``model`` bench:
 
 .. image:: plots/decision_time.png
 
-Trim transfer of the nominal core at the three corners, from the CI run's ``trim`` bench:
+Trim transfer of the nominal macro at the three corners, from the CI run's ``trim`` bench:
 
 .. image:: plots/trim_transfer.png
 
@@ -483,6 +498,29 @@ slave ``clkp``, ``clkn`` taps        5.14 fF   4.73 fF   0.910 fF 0.906 fF 0.5 %
 
 The totals hold each block's own wiring, so they differ more than the added parts: the
 preamplifier's outputs alone differ by 0.22 fF and a latch's clock buses by 0.40 fF.
+
+Threshold at code 32
+~~~~~~~~~~~~~~~~~~~~
+
+Any change in the nominal threshold at code 100000 is offset that the drawn wiring and blocks
+add. The ``decide`` bench bisects it to 10 uV. The first column is the CI run on commit 6eeff7f,
+where ideal SPICE wires joined the drawn preamplifier and latch and the other blocks were
+schematics, the second a run of that bench at tt on the drawn core with the other blocks as
+schematics (``signoff sim``, 23 December 2026), and the third the CI run on the extracted macro:
+
+============== =========== ========== =============
+corner, vcm    ideal wires drawn core drawn macro
+============== =========== ========== =============
+tt, 1.0 V      0.621 mV    0.621 mV   0.652 mV
+tt, 1.2 V      0.598 mV    0.629 mV   0.598 mV
+ss_cold, 1.0 V 0.598 mV               0.566 mV
+ss_cold, 1.2 V 0.574 mV               0.543 mV
+ff_hot, 1.0 V  0.762 mV               0.668 mV
+ff_hot, 1.2 V  0.731 mV               0.699 mV
+============== =========== ========== =============
+
+The largest change, 0.094 mV at ff_hot, is a tenth of a trim step, and the calibration removes
+it with the rest of the offset.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~

@@ -136,7 +136,8 @@ otherwise; the crossing runs are in ``doc/crossings.rst``.
        guess of the threshold, the calibration transient stopped when ``done`` rises, a trim
        bench of secant steps on operating points, and drawn cells simulated with their fingers
        merged.
-     - The CI run named in the README: 58.4 CPU-minutes in all (user and system). At tt, the faster ``calibrate`` held the same codes as the
+     - The CI run on commit 6eeff7f: 58.4 CPU-minutes in all (user and system); the CI run on
+       commit 9a2eac8, with the drawn macro: 31.5 CPU-minutes. At tt, the faster ``calibrate`` held the same codes as the
        earlier settings on two mismatch samples, with thresholds within 9 uV (62 s against
        335 s of CPU for one sample, schematic).
 

@@ -18,18 +18,21 @@ successive-approximation search on a 6-bit trim DAC that injects into the preamp
 
 ## Results
 
-Every row of the specification is met at tt, ss_cold and ff_hot, with the preamplifier and the
-latch simulated from their extracted layouts and the other blocks as schematics. The comparator
-decides 1 mV at 500 MS/s with no error and a valid output at most 0.51 ns after the sampling
-edge, calibrates in 45 cycles to at most 0.38 mV of offset over 24 mismatch samples, and draws
-3.41 mW at tt, plus 0.48 to 0.70 mW for the calibration logic from the flow's power report, so
-4.11 mW at most against the 5 mW of the specification. The real-number model agrees with the
-extracted transistors within 1.6 % on the decision time at 1 mV. The logic passes its own bench,
-its reset test and the stock OpenROAD flow with no violation and no negative slack.
+Every row of the specification is met at tt, ss_cold and ff_hot, with the whole macro simulated
+from the flat extraction of its drawn layout: the core (preamplifier, master and slave), the trim
+DAC, the bias mirror and the converter, with every wire between them. The comparator decides
+1 mV at 500 MS/s with no error and a valid output at most 0.552 ns after the sampling edge,
+calibrates in 45 cycles to at most 0.449 mV of offset over 24 mismatch samples, and draws
+3.52 mW at tt, plus 0.48 to 0.70 mW for the calibration logic from the flow's power report, so
+4.22 mW at most against the 5 mW of the specification. The real-number model agrees with the
+extracted transistors within 1.4 % on the decision time at 1 mV. The logic passes its own bench,
+its reset test and the stock OpenROAD flow with no violation and no negative slack. Every drawn
+cell, the core and the macro are DRC and LVS clean, and the macro (93.6 by 141.1 um) comes with
+a LEF abstract.
 
 `doc/datasheet.rst` is the user guide: ports, timing, calibration, every figure at each corner
 with its limit, source and bench, the offset of each sample before and after trim, the model and
-its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit 6eeff7f
+its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit 9a2eac8
 (`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run` writes to
 `build/signoff/cotlatch/spec/table.md`.
 
@@ -48,9 +51,9 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
     make model-runs   # the model's long calibration and error-rate records, outside CI
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
-run named above, on commit 6eeff7f with an empty home folder, took 63.3 minutes of user and
-1.3 minutes of system CPU time, 9 min 30 s of wall time on 8 cores; on 2 cores that CPU time
-would take about 35 minutes (an estimate, not a run on such a machine).
+run named above, on commit 9a2eac8 with an empty home folder, took 30.4 minutes of user and
+1.1 minutes of system CPU time, 5 min 18 s of wall time on 8 cores; on 2 cores that CPU time
+would take about 16 minutes (an estimate, not a run on such a machine).
 
 The model's corner file is written by `tclsh model/corners.tcl build/signoff/cotlatch` after a
 sign-off run. The datasheet's curves are drawn by `python3 doc/plots/datasheet.py` from the same
