@@ -32,9 +32,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 
 # The core reads the drawn blocks that it places
-build/layout/cotlatch_core.gds: build/layout/cotlatch_preamp.gds build/layout/cotlatch_latch.gds
+build/layout/cotlatch_core.gds: build/layout/cotlatch_preamp.gds build/layout/cotlatch_latch.gds \
+    layout/draw.tcl
 build/layout/cotlatch.gds: build/layout/cotlatch_core.gds build/layout/cotlatch_trim_dac.gds \
-    build/layout/cotlatch_bias.gds build/layout/cotlatch_converter.gds
+    build/layout/cotlatch_bias.gds build/layout/cotlatch_converter.gds layout/draw.tcl
 
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl
 	@rm -f $@
