@@ -63,8 +63,8 @@ timing                                                  value
 ======================================================= ==========================================
 sample rate                                             500 MS/s (1 GS/s met as a stretch target)
 input settled before the sampling edge                  0.85 ns
-``out`` valid after the sampling edge, 1 mV overdrive   0.51 ns at most, until the next edge
-``out`` crossing half the supply, 1 mV overdrive        0.39 to 0.48 ns (model bench, all corners)
+``out`` valid after the sampling edge, 1 mV overdrive   0.552 ns at most, until the next edge
+``out`` crossing half the supply, 1 mV overdrive        0.43 to 0.53 ns (model bench, all corners)
 ``clk`` rising after a sampling edge                    1.5 ns, on every second edge
 ``trim``, ``short_inputs``, ``done`` settled after clk  2.0 ns at most (the flow's output budget)
 ======================================================= ==========================================
