@@ -61,7 +61,7 @@ while the clock is high and holds the decision while the master tracks the next 
 ======================================================= ==========================================
 timing                                                  value
 ======================================================= ==========================================
-sample rate                                             500 MS/s (1 GS/s met as a stretch target)
+sample rate                                             500 MS/s (1 GS/s stretch target, missed at ss_cold)
 input settled before the sampling edge                  0.85 ns
 ``out`` valid after the sampling edge, 1 mV overdrive   0.552 ns at most, until the next edge
 ``out`` crossing half the supply, 1 mV overdrive        0.43 to 0.53 ns (model bench, all corners)
