@@ -22,20 +22,12 @@ source [file join [file dirname [info script]] draw.tcl]
 # bank abut. Metal5 is left free for the bank's supply straps.
 set left -37.755
 set right 55.8
-set top 19.095
 set bottom -122.0
-set core_bottom -53.2
 set dac_y -121.36
 set bias_x 38.0
 set bias_y -83.1
 set converter_x 47.1
 set converter_y -34.5
-set clkp_x 24.2
-set clkn_x 25.4
-set vdd_left 41.0
-set vdd_right 47.0
-set vss_left 47.8
-set vss_right 53.8
 
 puts "cotlatch: placing the blocks"
 place cotlatch_core xcore 0 0
@@ -69,8 +61,8 @@ puts "cotlatch: wiring the trim DAC"
 
 # Join the DAC's outputs to pre_p and pre_n
 lassign [dac 0 64.66] x dac_top
-vline m3 4.7 [expr {$dac_top - 0.2}] [expr {$core_bottom + 0.2}]
-vline m3 -4.7 [expr {$dac_top - 0.2}] [expr {$core_bottom + 0.2}]
+vline m3 $pre_x [expr {$dac_top - 0.2}] [expr {$core_bottom + 0.2}]
+vline m3 -$pre_x [expr {$dac_top - 0.2}] [expr {$core_bottom + 0.2}]
 
 # Take the trim bits to the right edge on metal2
 foreach bit {0 1 2 3 4 5} {
@@ -114,16 +106,15 @@ puts "cotlatch: wiring the bias lines"
 set islave_y -53.9
 set imaster_y -54.7
 set ipreamp_y -55.5
-lassign [bias 13.145 15.6] slave_leg_x leg_top
-lassign [bias 9.345 15.6] master_leg_x
-vline m3 $slave_leg_x [expr {$leg_top - 0.2}] $islave_y
-via2 $slave_leg_x $islave_y
-hline m2 $islave_y 36.64 [expr {$slave_leg_x + 0.2}] 0.4
-vline m2 36.8 $islave_y [expr {$core_bottom + 0.2}] 0.32
-vline m3 $master_leg_x [expr {$leg_top - 0.2}] $imaster_y
-via2 $master_leg_x $imaster_y
-hline m2 $imaster_y 21.84 [expr {$master_leg_x + 0.2}] 0.4
-vline m2 22.0 $imaster_y [expr {$core_bottom + 0.2}] 0.32
+set leg_top [expr {$bias_y + 15.6}]
+foreach {leg line_y entry_x} [list 13.145 $islave_y [expr {$slave_x + 4.6}] \
+        9.345 $imaster_y [expr {$master_x + 4.6}]] {
+    set leg_x [expr {$bias_x + $leg}]
+    vline m3 $leg_x [expr {$leg_top - 0.2}] $line_y
+    via2 $leg_x $line_y
+    hline m2 $line_y [expr {$entry_x - 0.16}] [expr {$leg_x + 0.2}] 0.4
+    vline m2 $entry_x $line_y [expr {$core_bottom + 0.2}] 0.32
+}
 
 # Take the preamplifier's line up the DAC's right side and across to its entry
 lassign [bias 0 13.5] x preamp_leg_y
@@ -132,9 +123,9 @@ hline m2 $preamp_leg_y [expr {$riser - 0.2}] [expr {$bias_x + 0.5}] 0.4
 via2 $riser $preamp_leg_y
 vline m3 $riser $preamp_leg_y $ipreamp_y
 via2 $riser $ipreamp_y
-hline m2 $ipreamp_y 10.1 [expr {$riser + 0.2}] 0.4
-via2 10.3 $ipreamp_y
-vline m3 10.3 $ipreamp_y [expr {$core_bottom + 0.2}]
+hline m2 $ipreamp_y [expr {$ipreamp_x - 0.2}] [expr {$riser + 0.2}] 0.4
+via2 $ipreamp_x $ipreamp_y
+vline m3 $ipreamp_x $ipreamp_y [expr {$core_bottom + 0.2}]
 
 # Take the DAC's line down to its ibias entry
 lassign [bias 0 7.5] x dac_leg_y
@@ -177,8 +168,8 @@ puts "cotlatch: wiring the converter"
 # Each leaves the slave on metal4 and drops to its input line just left of the vdd trunk.
 lassign [converter -7.0 6.5] x inp_y
 lassign [converter -7.0 6.0] x inn_y
-set qp_x [expr {32.2 + 1.3}]
-set qn_x [expr {32.2 - 1.3}]
+set qp_x [expr {$slave_x + 1.3}]
+set qn_x [expr {$slave_x - 1.3}]
 set qp_y -27.2
 set qn_y -29.3
 set qp_drop 39.4
@@ -232,8 +223,8 @@ foreach bit {0 1 2 3 4 5} {
 }
 pin short_inputs m3 [expr {$right - 0.2}] $short_top 14
 pin out m3 [expr {$right - 0.2}] $out_y 15
-pin pre_p m3 4.7 [expr {$core_bottom - 1.0}]
-pin pre_n m3 -4.7 [expr {$core_bottom - 1.0}]
+pin pre_p m3 $pre_x [expr {$core_bottom - 1.0}]
+pin pre_n m3 -$pre_x [expr {$core_bottom - 1.0}]
 
 puts "cotlatch: writing GDS and LEF"
 select top cell

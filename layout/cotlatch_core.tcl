@@ -17,18 +17,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # short, right of its tail and loads, so the clock pair can run down between them and reach
 # both with equal wires. All wires that the core adds are metal3 and metal4; neither block
 # uses metal4.
-set master_x 17.4
-set slave_x 32.2
-set latch_y -51.5
-set top 19.095
-set bottom -53.2
-set clkp_x 24.2
-set clkn_x 25.4
+set bottom $core_bottom
 set clock_gap [list [expr {$clkp_x - 0.3}] [expr {$clkn_x + 0.3}]]
-set vdd_left 41.0
-set vdd_right 47.0
-set vss_left 47.8
-set vss_right 53.8
 
 puts "cotlatch_core: placing the blocks"
 place cotlatch_preamp xpreamp 0 0
@@ -47,18 +37,18 @@ puts "cotlatch_core: wiring the signal path"
 # metal4, side by side over the same blocks.
 lassign [master 0 24.55] dp_x pre_p_y
 lassign [master -2.0 23.85] dn_x pre_n_y
-via3 4.7 $pre_p_y
+via3 $pre_x $pre_p_y
 via3 $dp_x $pre_p_y
 hline m4 $pre_p_y -2.7 $dp_x
-via3 -4.7 $pre_n_y
+via3 -$pre_x $pre_n_y
 via2 $dn_x $pre_n_y
 via3 $dn_x $pre_n_y
 vline m3 $dn_x [expr {$pre_n_y - 0.3}] [expr {$pre_n_y + 0.3}] 0.4
-hline m4 $pre_n_y -4.7 $dn_x
+hline m4 $pre_n_y -$pre_x $dn_x
 
 # Carry pre_p and pre_n down to the core's lower edge for the trim DAC
-vline m3 4.7 $bottom -39.5
-vline m3 -4.7 $bottom -39.5
+vline m3 $pre_x $bottom -39.5
+vline m3 -$pre_x $bottom -39.5
 
 # Take the master's outputs to the slave's data inputs
 # Both lines cross under the clock trunks on metal3 and end 14.2 and 14.65 um long.
@@ -147,7 +137,6 @@ strap $preamp_vss_y -19.8 $vss_right 1.0 [list {*}$clock_gap [expr {$vdd_left - 
 puts "cotlatch_core: wiring the bias entries"
 
 # Bring each block's bias line to the core's lower edge
-set ipreamp_x 10.3
 via1 $ipreamp_x -30.725
 via2 $ipreamp_x -30.725
 vline m3 $ipreamp_x $bottom -30.725
@@ -167,8 +156,8 @@ pin short_inputs m1 -11.12 12.0 7
 pin ipreamp m3 $ipreamp_x [expr {$bottom + 0.5}] 8
 pin imaster m2 $imaster_x [expr {$bottom + 0.5}] 9
 pin islave m2 $islave_x [expr {$bottom + 0.5}] 10
-pin pre_p m3 4.7 [expr {$bottom + 0.5}] 11
-pin pre_n m3 -4.7 [expr {$bottom + 0.5}] 12
+pin pre_p m3 $pre_x [expr {$bottom + 0.5}] 11
+pin pre_n m3 -$pre_x [expr {$bottom + 0.5}] 12
 lassign [slave 1.3 28.2] x y
 pin qp m3 $x $y 13
 lassign [slave -1.3 28.2] x y

@@ -1,4 +1,21 @@
-# Drawing procedures of the core and the macro
+# Drawing procedures and shared floorplan of the core and the macro
+
+# Core floorplan that the macro wires to
+# The preamplifier keeps its own origin. The clock and supply trunks run through the core at
+# these x and continue in the macro, and the bias entries leave the core's lower edge.
+set master_x 17.4
+set slave_x 32.2
+set latch_y -51.5
+set top 19.095
+set core_bottom -53.2
+set clkp_x 24.2
+set clkn_x 25.4
+set vdd_left 41.0
+set vdd_right 47.0
+set vss_left 47.8
+set vss_right 53.8
+set ipreamp_x 10.3
+set pre_x 4.7
 
 # Convert microns to internal units of 5 nm
 proc internal {microns} {
