@@ -442,7 +442,8 @@ core                91.6 x 72.3       6619
 macro               93.6 x 141.1      13200
 =================== ================ ============
 
-The areas of the drawn cells come from ``signoff run`` on their own configurations. The macro is
+The areas come from ``signoff run`` on each cell's own configuration in the CI run on commit
+9a2eac8. The macro is
 over the 8000 um² aimed at for a bank. Most of it is the preamplifier's input short (mainly
 deep n-well spacing) and the trim DAC, where a ring of L = 16 um dummy units around four columns
 takes 86 of its 164 units. A PMOS-only short, with no deep n-well, was not drawn: at ss, -40 C
@@ -527,7 +528,8 @@ Pin capacitance
 
 The ``pins`` bench of ``signoff/cotlatch_macro.toml`` drives each pin straight from a source at
 its bias (inputs at the corner's common mode, the clock held in track with ``clkp`` at 0.7 V) and
-reads the capacitance at 100 MHz from the source current, on the extracted macro:
+reads the capacitance at 100 MHz from the source current, on the extracted macro as drawn in
+commit 46f4ec9 (``signoff sim signoff/cotlatch_macro.toml pins``, 23 December 2026):
 
 ======== ======== ======== ========
 pin      tt       ss_cold  ff_hot

@@ -186,7 +186,10 @@ sat 0.44 um above the ring's metal1, which is 0.23 um high, and met nothing. The
 ring's centre line. The same run found the ``noise`` and ``trim`` benches unable to probe the
 master's outputs, because the project's extraction named inner nets ``xcore.master_p`` where the
 sign-off rewrites a probe to ``xcore_master_p``. The extraction now names them as the sign-off
-does.
+does. The ``model`` bench, which writes its own decks from the ``trim`` deck and so gets no such
+rewrite, then failed to load at every corner in a full sign-off run. It now maps those probes
+to the flat names itself. The macro's own bench first gave no value at any corner, because it
+saved the supply's current but read the supply's voltage; it now saves ``vdd``.
 
 Clock taps of the drawn core unequal
 ------------------------------------
@@ -195,3 +198,21 @@ The first drawn core tapped each latch's clock buses with wires of 6.3 to 7.0 um
 track tap ran 1.1 um from its hold tap. The extracted taps differed by 4 % on the master and 9 %
 on the slave (``make wiring``), against 2 %. The taps were moved along their buses until each is
 6.5 um long, and the slave's track tap was raised 1.4 um, which left 0.2 % and 0.5 %.
+
+Drawing rule failures of the core and the blocks
+------------------------------------------------
+
+The first drawn core failed 16 of KLayout's checks (6 metal3 widths, 4 metal3 spacings, 2 metal3
+areas, 4 metal4 widths), with Magic agreeing: metal3 slivers under 0.3 um
+where a clock tap's riser met its line, metal3 spacing where the carried-down ``pre_p`` and
+``pre_n`` met the preamplifier's load trunks, metal3 islands under the 0.24 um² minimum area in
+the via stacks onto the slave's data buses, and metal4 slivers where a data line met its
+riser. Each wire now runs 0.2 um past its joint, the trunks overlap by 1 um and the stacks carry
+a taller metal3 pad. The first drawn macro failed KLayout on 28 metal3 islands of the same kind
+and one metal2 spacing next to the trim DAC's pins, mended the same way and by moving the
+``short_inputs`` via clear of the DAC; the next run found 7 more islands, under via3s that
+joined a metal4 line to a metal4 trunk for nothing, which were removed. The first cuts of the converter (metal1 slivers, a tap at
+the well edge, fingers placed with the wrong origin) and of the trim DAC (metal1 enclosure of a
+tap contact) failed DRC too, each mended by redrawing that piece. The core's own row was first
+judged on the converter's schematic, which an analog configuration does not sign off; the core's
+configuration now loads the slave with the drawn converter.
