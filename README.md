@@ -52,8 +52,10 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
 run named above, on commit 9a2eac8 with an empty home folder, took 30.4 minutes of user and
-1.1 minutes of system CPU time, 5 min 18 s of wall time on 8 cores; on 2 cores that CPU time
-would take about 16 minutes (an estimate, not a run on such a machine).
+1.1 minutes of system CPU time, 5 min 18 s of wall time on 8 cores. A later run on commit
+37cc06a, after the layout scripts were regrouped, gave the same figures in every configuration
+and took 36.0 minutes of user and 1.2 of system CPU time, 6 min 5 s of wall time; on 2 cores
+that CPU time would take about 19 minutes (an estimate, not a run on such a machine).
 
 The model's corner file is written by `tclsh model/corners.tcl build/signoff/cotlatch` after a
 sign-off run. The datasheet's curves are drawn by `python3 doc/plots/datasheet.py` from the same
