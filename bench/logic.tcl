@@ -7,15 +7,28 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $folder
 
+# Find the kit cell models for the clock gate
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    error "PDK_ROOT is not set, so the kit cell models of the clock gate cannot be read"
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set kit_models [list [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]]
+foreach model $kit_models {
+    if {![file readable $model]} {
+        error "kit cell model $model is missing"
+    }
+}
+
 # Compile one bench, run it and echo its progress
 #
-# A figure line is kept back and printed once at the end, after both benches
-# have run to their end.
+# The kit models are compiled without timing. A figure line is kept back and
+# printed once at the end, after both benches have run to their end.
 proc run_bench {name top sources} {
-    global root folder
+    global root folder kit_models
     set compiled [file join $folder $name.vvp]
     puts "compiling $name"
-    exec iverilog -g2012 -I [file join $root model] -s $top -o $compiled {*}$sources >@stdout 2>@stderr
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I [file join $root model] -s $top -o $compiled \
+        {*}$sources {*}$kit_models >@stdout 2>@stderr
 
     puts "running $name"
     set channel [open |[list vvp -n $compiled 2>@stderr]]

@@ -3,16 +3,16 @@
 * Thresholds and levels follow the parameter vdd, which the including deck
 * must define with .param to match its supply. Every bridge is referred to
 * vss, and each delay is set here because the bridges default to 1 ns.
-.subckt cotlatch_logic vdd vss clk rst_n enable out trim0 trim1 trim2 trim3 trim4 trim5 short_inputs done
+.subckt cotlatch_logic vdd vss clk rst_n enable recalibrate out trim0 trim1 trim2 trim3 trim4 trim5 short_inputs done
 
-* Digitize clock, reset, enable and comparator output
-abridge_in [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(out vss)]
-+ [clk_d rst_n_d enable_d decision_d] logic_in
+* Digitize clock, reset, enable, recalibrate and comparator output
+abridge_in [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(recalibrate vss) %vd(out vss)]
++ [clk_d rst_n_d enable_d recalibrate_d decision_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 
 * Run the compiled RTL in Icarus
 * The flat port view lists inputs first, then outputs, one bit per port.
-acalibration [clk_d rst_n_d enable_d decision_d]
+acalibration [clk_d rst_n_d enable_d recalibrate_d decision_d]
 + [trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d short_inputs_d done_d] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" delay=5p
 + sim_args=["$ROOT/build/rtl/cotlatch_calibration.vvp"]

@@ -35,6 +35,7 @@ module cotlatch_spread_bench;
         .clk          (clk),
         .rst_n        (rst_n),
         .enable       (enable),
+        .recalibrate  (1'b0),
         .decision     (out),
         .trim         (trim),
         .short_inputs (short_inputs),
