@@ -22,9 +22,9 @@ set_load 0.005 [all_outputs]
 set_input_delay -clock clk -max 3.5 [get_ports decision]
 set_input_delay -clock clk -min 0.6 [get_ports decision]
 
-# Reset and enable from logic on the same clock
-set_input_delay -clock clk -max 2.0 [get_ports {rst_n enable}]
-set_input_delay -clock clk -min 0.2 [get_ports {rst_n enable}]
+# Reset, enable and recalibrate from logic on the same clock
+set_input_delay -clock clk -max 2.0 [get_ports {rst_n enable recalibrate}]
+set_input_delay -clock clk -min 0.2 [get_ports {rst_n enable recalibrate}]
 
 # Trim code, input short and done
 # The comparator first samples a new code 2.5 ns after the clk edge. Settle the
