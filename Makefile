@@ -13,6 +13,7 @@ all: netlist layout rtl
 
 include rtl/rtl.mk
 include model/model.mk
+include bench/recalibrate.mk
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)

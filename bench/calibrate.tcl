@@ -40,25 +40,13 @@ proc pattern {shift} {
 # Reset is released at 8.5 ns and enable rises at 16.5 ns, so the first clk
 # edge after enable is at 18.5 ns and 64 cycles end at 270.5 ns.
 puts "run 1: calibrating from reset"
-set logic "xlogic vdd 0 clk rst_n enable out trim0 trim1 trim2 trim3 trim4 trim5 short_inputs done cotlatch_logic
+set logic "xlogic vdd 0 clk rst_n enable 0 out trim0 trim1 trim2 trim3 trim4 trim5 short_inputs done cotlatch_logic
 vreset rst_n 0 pwl(0 0 8.475n 0 8.525n {vdd})
 venable enable 0 pwl(0 0 16.475n 0 16.525n {vdd})"
 
 # Run in the bench's folder with the compiled logic linked there
-#
-# ngspice lowers the case of the path in sim_args, so the logic is given by a
-# lower-case name in the working folder.
-set root [file normalize [file join [file dirname [info script]] ..]]
-set compiled [file join $root build rtl cotlatch_calibration.vvp]
-if {![file exists $compiled]} {
-    error "no compiled logic at $compiled: run make rtl"
-}
 cd $folder
-file delete calibration.vvp
-file link -symbolic calibration.vvp $compiled
-set channel [open [file join $root bench logic cosim.sp]]
-set cosim [string map [list {$ROOT/build/rtl/cotlatch_calibration.vvp} ./calibration.vvp] [read $channel]]
-close $channel
+set cosim [cotlatch::bench logic $folder]
 cotlatch::bench deck $folder/calibrate.sp "cotlatch calibration from reset" \
         [list period $period edge $edge offset 0 shape 1] \
         "$cosim\n$fixture\n$logic\n[pattern 0]"

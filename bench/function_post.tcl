@@ -3,11 +3,12 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require cotlatch::measure
 
 set vdd $env(SIGNOFF_VDD)
-set start 272e-9
+set start 198e-9
 set signs {1 -1 -1 1 1 -1 1 -1 -1 -1 1 1}
 
-# Expect each 50 mV input and then the 2.5 mV test of the other sign
-set bits {}
+# Expect the -2.5 mV test on the first edge after done, then each 50 mV input
+# and the 2.5 mV test of the other sign
+set bits {0}
 foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }

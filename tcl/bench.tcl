@@ -5,7 +5,7 @@ package require cotlatch::ngspice
 package require cotlatch::measure
 
 namespace eval ::cotlatch::bench {
-    namespace export deck trial tran threshold sequence
+    namespace export deck trial tran threshold sequence logic
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -97,6 +97,25 @@ proc ::cotlatch::bench::sequence {folder settings inputs advance} {
         set wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
     cotlatch::ngspice close $session
     return [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
+}
+
+# Link the compiled logic into a run folder and return its co-simulation subcircuit
+#
+# ngspice lowers the case of the path in sim_args, so the logic is given by a
+# lower-case name in the folder, and the deck must run from there.
+proc ::cotlatch::bench::logic {folder} {
+    variable root
+    set compiled [file join $root build rtl cotlatch_calibration.vvp]
+    if {![file exists $compiled]} {
+        error "no compiled logic at $compiled: run make rtl"
+    }
+    set link [file join $folder calibration.vvp]
+    file delete $link
+    file link -symbolic $link $compiled
+    set channel [open [file join $root bench logic cosim.sp]]
+    set cosim [string map [list {$ROOT/build/rtl/cotlatch_calibration.vvp} ./calibration.vvp] [read $channel]]
+    close $channel
+    return $cosim
 }
 
 package provide cotlatch::bench 1.0
