@@ -7,7 +7,8 @@ loaded NMOS preamplifier drives the master-slave pair of current-mode latches of
 divider, carried from bipolar ECL into MOS current-mode logic, and a CML-to-CMOS converter drives
 the digital side. A 6-bit trim DAC injects current into the preamplifier loads. The calibration
 logic shorts the inputs, finds the trim code by successive approximation with five votes a bit,
-and holds it until you start the next calibration.
+and holds it until you start the next calibration. A recalibration tracks a drifted offset from
+the held code in a few cycles, and the logic's clock is gated off while it holds the code.
 
 The analog macro (`cotlatch`) and the calibration logic (`cotlatch_calibration`) are delivered
 as separate views:
@@ -46,8 +47,11 @@ port               dir    level
                           sampling edge
 ``rst_n``          in     asynchronous assertion, released synchronously inside the logic
 ``enable``         in     synchronous to ``clk``; a rising edge starts a calibration
+``recalibrate``    in     synchronous to ``clk``; a rising edge while ``done`` is high starts a
+                          recalibration from the held code
 ``decision``       in     from ``out``, into one flip-flop with no logic in front of it
-``done``           out    high from the end of a calibration until the next rising ``enable``
+``done``           out    high from the end of a calibration or recalibration until the next
+                          one starts
 ================== ====== ===================================================================
 
 Clock and timing
@@ -83,29 +87,130 @@ the logic asserts ``short_inputs`` and sets the code to 100000. While ``short_in
 both series switches of the input are open and both preamplifier gates follow ``inp``, so a
 signal at the pins does not disturb the search. After two cycles of settling the logic tries
 each bit from the MSB down. It sets the bit, lets one decision pass, takes five decisions and
-keeps the bit when three or more are 1. A set bit moves the threshold up. It then releases the
-short and raises ``done``:
+keeps the bit when three or more are 1. A set bit moves the threshold up. The last bit is
+settled on the edge that releases the short, and ``done`` rises one cycle later:
 
 ========= ==================================================
 cycle     action
 ========= ==================================================
 0         ``short_inputs`` high, code 100000, ``done`` low
-1 to 2    inputs settle
+1         inputs settle
 2 to 43   six bit trials of seven cycles each
-44        ``short_inputs`` low, ``done`` high, code held
+44        final code set, ``short_inputs`` low
+45        ``done`` high, code held
 ========= ==================================================
 
-The calibration takes 45 cycles (180 ns at 250 MHz) of the 64 allowed. The code is held, and
-``done`` stays high, until the next rising ``enable``. A rising ``enable`` during a calibration
-starts it again at 100000, and the cycles count from that edge. An ``enable`` that is already
-high when reset is released starts exactly one calibration, and an ``enable`` held high never
-starts a second one. Asserting ``rst_n`` stops a calibration and returns the outputs to code
-100000 with ``short_inputs`` and ``done`` low.
+The calibration takes 46 cycles (184 ns at 250 MHz) of the 64 allowed. ``out`` is valid from
+the first sampling edge after ``done`` rises. The comparator samples 0.5 ns after the release
+edge, while the input chain is still leaving the short (it needs 0.85 ns at ss_cold with vcm
+1.0 V), so ``done`` waits one more cycle, and the first decision to use is the one sampled
+after ``done`` rises.
+
+The code is held, and ``done`` stays high, until the next rising ``enable`` or ``recalibrate``.
+A rising ``enable`` during a calibration or a recalibration starts a full search again at
+100000, and the cycles count from that edge. An ``enable`` that is already high when reset is
+released starts exactly one calibration, and an ``enable`` held high never starts a second one.
+Asserting ``rst_n`` stops a calibration and returns the outputs to code 100000 with
+``short_inputs`` and ``done`` low.
 
 The held code leaves the threshold within about half a trim step of zero. An offset beyond the
 trim span ends at code 0 or 63, with ``done`` raised. The trim DAC's bias line carries about
 10 pF of unit gates. In a power-up transient at tt (a 100 ns supply ramp from 0 V) it reached
 0.1 % of its final level 0.7 us after the ramp started, so start a calibration no sooner.
+
+Recalibration
+-------------
+
+A recalibration follows a drifted offset from the held code, so that the receiver can take its
+quantizer offline for a few cycles in a guard slot instead of the 46 of a full search, and the
+threshold never jumps by more than a step at a time while it runs. Raise ``recalibrate`` while
+``done`` is high. On the first ``clk`` edge that sees it high, the logic asserts
+``short_inputs`` and lowers ``done``, and keeps the code. After two cycles of settling, each
+trial lets one decision pass and takes five at the current code. A majority of ones means that
+the threshold of the search is below zero, so the code steps up by one, and a majority of zeros
+steps it down. The next trial runs at the new code. The recalibration ends at the first
+reversal and holds the code that a full search would hold: stepping up, the last code with a
+majority of ones, and stepping down, the first one. As in the full search, the final code and
+the release of the short come on one edge, and ``done`` rises one cycle later. With T trials:
+
+=================== ===================================================
+cycle               action
+=================== ===================================================
+0                   ``short_inputs`` high, ``done`` low, code held
+1                   inputs settle
+2 to 1 + 6 T        T trials of six cycles, each stepping the code on its last cycle
+2 + 6 T             final code set, ``short_inputs`` low
+3 + 6 T             ``done`` high, code held
+=================== ===================================================
+
+A drift of d steps takes d + 2 trials when the code moves up and d + 1 when it moves down, so
+the recalibration takes 2 + 6 T + 2 cycles from the rising ``recalibrate`` to ``done``:
+
+============================ ==== ==== ==== ==== ==== ==== ==== ====
+code change, steps           0    1    2    3    4    5    6    7
+============================ ==== ==== ==== ==== ==== ==== ==== ====
+cycles, code moving up       16   22   28   34   40   46   52   52
+cycles, code moving down          16   22   28   34   40   46   52
+============================ ==== ==== ==== ==== ==== ==== ==== ====
+
+The recalibration also ends after eight trials, at the eighth trial's code, and at code 0 or
+63 when the next step would leave the range. A change of up to seven steps either way is
+therefore followed exactly. A larger drift ends seven steps along, and a second recalibration,
+or a full search with ``enable``, takes it the rest of the way.
+
+A rising ``enable`` during a recalibration starts the full search from 100000. A rising
+``recalibrate`` is ignored during a full search, while ``done`` is low (before the first
+calibration too, and on the edge that raises ``done``), and while it is held high after its
+first edge.
+
+While the inputs are shorted, the open series switch of ``inn`` still couples its pin onto the
+preamplifier's ``inn``-side gate, and that coupling grows with frequency. A recalibration, like
+the start-up search, therefore needs quiet or slow pins. The ``recalibrate_tone`` bench runs a 20 MHz tone of 50 mV peak on each
+pin through a recalibration at every corner, and ``make recalibration-tones`` repeats the
+recalibration at tt with 50 mV peak at 20, 60 and 125 MHz (one run outside CI, 23 December
+2026, each tone starting at one phase, with the drift of the ``recalibrate`` bench):
+
+============= ========== ===== ================
+tone          held code  steps offset after, mV
+============= ========== ===== ================
+none          35         4     0.066
+20 MHz        35         4     0.066
+60 MHz        35         4     0.066
+125 MHz       34         3     0.785
+============= ========== ===== ================
+
+At ss_cold the 20 MHz tone also held one code lower than the quiet run, with 0.848 mV of offset
+(``recalibrate_tone``, ``signoff sim``, 23 December 2026). Keep any differential signal at the
+pins to 50 mV peak at 60 MHz or below while ``short_inputs`` is high, for a calibration and a
+recalibration alike. Within that, the held code moved by one step at most. Larger or faster
+signals were not measured, and other phases of the tones were not tried.
+
+Clock gate
+~~~~~~~~~~
+
+The search registers run on a clock gated by ``sky130_fd_sc_hd__dlclkp_1``. The reset
+synchronizer and the edge detectors of ``enable`` and ``recalibrate`` run on the free ``clk``.
+The gate is open while a search or a recalibration runs, and in the cycle of a start pulse from
+either edge detector, so that the start edge reaches the registers. While the code is held
+only the four free-running flip-flops and the gate cell see the clock. The flow takes the logic's power from a gate-level Icarus run
+of the routed netlist in each state, whose switching activity OpenROAD reads from the run's VCD:
+
+=================================== ================== ==================
+state                               slow Liberty, mW   fast Liberty, mW
+=================================== ================== ==================
+holding the code, 200 cycles        0.0445             0.0615
+full search, 46 cycles              0.527              0.774
+recalibration, 16 cycles            0.563              0.825
+=================================== ================== ==================
+
+The slow Liberty is ``sky130_fd_sc_hd__ss_100C_1v60`` and the fast one
+``sky130_fd_sc_hd__ff_n40C_1v95``, whose 1.95 V lies above the supply's 1.89 V, so the fast
+column reads high. While the code is held, the four free-running flip-flops draw 12 uW each at
+the fast corner by their clock pins alone and the gate cell 7.6 uW, so the logic cannot reach
+the 0.05 mW aimed at there without gating them, which the reset synchronizer and the edge
+detectors must not be. The ``clk`` input net itself (16 fF) is charged by whatever drives
+``clk`` and is not in these figures; at 250 MHz it adds about 15 uW. The figures come from the
+flow run of 23 December 2026 (``flow/run.sh``, two runs with identical figures).
 
 Performance
 -----------
@@ -124,7 +229,7 @@ which is why ``signoff`` reports these rows as met "on the schematic".
 figure                                             limit                     tt    ss_cold ff_hot source                       bench
 ================================================== ========================= ===== ======= ====== ============================ ===================
 function errors after calibration                  at most 0                 0     0       0      extracted macro              ``function``
-calibration cycles, enable to done                 at most 64                45    45      45     extracted macro              ``function``
+calibration cycles, enable to done                 at most 64                46    46      46     extracted macro              ``function``
 power deciding at 500 MS/s, mW                     at most 5                 3.52                 extracted macro              ``function``
 decision errors, threshold +-1 mV                  at most 0                 0     0       0      extracted macro              ``decide``
 latest valid time after the edge, ns               at most 1                 0.501 0.552   0.492  extracted macro              ``decide``
@@ -139,6 +244,9 @@ input-referred noise, mV rms (estimate)            at most 0.8               0.2
 offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.434 0.371   0.449  extracted macro              ``calibrate``
 offset before trim, largest of 8 samples, mV       printed                   5.16  4.76    5.77   extracted macro              ``calibrate``
 offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.223 0.238   0.223  extracted macro              ``calibrate_tone``
+recalibration cycles, four steps up                at most 40, own row       40    40      40     extracted macro              ``recalibrate``
+offset after recalibration, mV                     at most 1.5, own row      0.066 0.051   0.168  extracted macro              ``recalibrate``
+offset after recalibration with a 20 MHz tone, mV  at most 1.5, own row      0.066 0.848   0.168  extracted macro              ``recalibrate_tone``
 model decision time error at 1 mV, %               at most 20                0.96  1.02    1.38   model, extracted macro       ``model``
 macro decision, 2.5 mV at code 100000, ns          at most 1, own row        0.435 0.491   0.422  extracted macro              ``macro``
 core decision to 0.2 V at the slave, ps            at most 600, own row      252   226     301    extracted core               ``core``
@@ -152,6 +260,8 @@ unknown logic outputs after reset                  at most 0                 0  
 routing violations                                 at most 0                 0                    stock flow                   ``flow``
 setup slack, slow and fast, ns                     at least 0                0.146                stock flow                   ``flow``
 hold slack, slow and fast, ns                      at least 0                0.102                stock flow                   ``flow``
+logic power holding the code, fast Liberty, mW     printed, 0.05 aimed at    0.0615               gate-level activity          ``flow``
+logic power calibrating, fast Liberty, mW          printed                   0.774                gate-level activity          ``flow``
 ================================================== ========================= ===== ======= ====== ============================ ===================
 
 The 1 GS/s pattern, a stretch target that gates nothing, gave 9 errors at ss_cold with vcm 1.0 V
@@ -207,10 +317,11 @@ Power
 ~~~~~
 
 The macro draws 3.52 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
-included). The calibration logic adds 0.48 mW at the flow's slow corner and 0.70 mW at its fast
-corner, from the stock flow's power report with its default switching activity. The logic has
-no clock gate, so this is drawn while it is idle too. Together that is 4.22 mW at most, against
-the 5 mW of the specification, whose power row covers the macro alone.
+included). The calibration logic adds 0.0615 mW at most while it holds the code, and 0.825 mW
+at most while it searches or recalibrates, from the switching activity of each state on the
+routed netlist (see "Clock gate"). In normal operation that is 3.58 mW together, and 4.35 mW at
+most during a calibration, against the 5 mW of the specification, whose power row covers the
+macro alone.
 
 Real-number model
 -----------------
@@ -277,9 +388,9 @@ which includes the preamplifier and the converter. It is shorter than the 44 to 
 Long model runs
 ~~~~~~~~~~~~~~~
 
-``make model-runs`` runs two records on the model at each corner, too long for CI, with the
-corner file above. The figures below come from that target on the corner file of commit
-9a2eac8's CI run (10 s of wall time with three jobs).
+``make model-runs`` runs three records on the model at each corner, too long for CI, with the
+corner file above. The figures below come from that target on commit f18dfda (13 s of wall
+time with three jobs).
 
 The first calibrates 1000 offsets drawn from a normal distribution of 2.49 mV rms, the rms of
 the 24 offsets before trim of the CI run, with the model's noise in every vote. The
@@ -288,12 +399,33 @@ residual is the noiseless threshold at the held code:
 ======= ========= ========== ================= ========================== ================
 corner  mean, mV  sigma, mV  median size, mV   99th percentile size, mV   worst size, mV
 ======= ========= ========== ================= ========================== ================
-tt      -0.016    0.267      0.208             0.558                      0.671
-ss_cold -0.011    0.248      0.200             0.518                      0.593
-ff_hot  -0.014    0.297      0.231             0.636                      0.704
+tt      -0.005    0.267      0.209             0.560                      0.719
+ss_cold -0.005    0.244      0.200             0.498                      0.595
+ff_hot  0.002     0.296      0.233             0.637                      0.791
 ======= ========= ========== ================= ========================== ================
 
 No residual came near the 1.5 mV limit.
+
+The second calibrates once and then recalibrates 1000 times in a row, each time after a drift
+of the offset drawn evenly from -5 to +5 trim steps (the corner's mean step), with the model's
+noise in every vote. A drift that would take the noiseless code within 6 codes of either end
+is turned back. The residual is again the noiseless threshold at the held code, and the
+noiseless code is the one that a noiseless search holds at the drifted offset:
+
+======= ======== ========= ========== ========= ========== ========== ========== ==========
+corner  step, mV mean, mV  sigma, mV  median    99th       worst      codes one  longest,
+                                      size, mV  percentile size, mV   step off   cycles
+                                                size, mV
+======= ======== ========= ========== ========= ========== ========== ========== ==========
+tt      0.860    0.004     0.271      0.218     0.571      0.653      104        46
+ss_cold 0.792    0.009     0.246      0.203     0.505      0.642      93         52
+ff_hot  0.935    0.003     0.304      0.242     0.653      0.820      125        52
+======= ======== ========= ========== ========= ========== ========== ========== ==========
+
+About one recalibration in ten holds a code one step from the noiseless one, and none held a
+code two steps away. Every residual lies within one step of zero. The recalibrations took 16 to
+46 cycles at tt, 28.4 on average. Three of them, one at ss_cold and two at ff_hot, took 52
+cycles, where noise had carried a drift of five steps one step further, to the eight-trial end.
 
 The second decides 100000 inputs of alternating sign at each overdrive, reading ``out`` just
 before the next edge, and compares the error rate with the Gaussian tail of the model's noise:
@@ -319,31 +451,53 @@ Calibration logic
 -----------------
 
 The logic's bench (``bench/logic.tcl``) runs ``rtl/cotlatch_calibration.sv`` around the model
-at tt in Icarus and checks ``trim``, ``short_inputs`` and ``done`` on every cycle against an
-expectation that the bench works out from the sequence and the model's threshold. The noise case
-judges the held code alone. The bench gave 0 failures in the CI run.
+at tt in Icarus, with the kit's Verilog model of the clock-gate cell, and checks ``trim``,
+``short_inputs`` and ``done`` on every cycle against an expectation that the bench works out
+from the sequence and the model's threshold. The noise cases judge the held code alone.
 
 ====== =====================================================================================
 case   what it shows
 ====== =====================================================================================
-1      a rising ``enable`` calibrates in 45 cycles and holds the code, offsets of both signs
-2      ``enable`` already high at reset release starts exactly one calibration in 300 cycles
-3      a second rising ``enable`` after the offset moved gives the new code
-4      ``enable`` falling and rising mid-search restarts at 100000
-5      reset mid-search returns the reset outputs, and nothing starts until the next enable
-6      offsets beyond the trim span end at code 0 or 63 with ``done`` high
-7      noise in the votes moves the held code by one step at most (3 seeds, 8 offsets)
-8      votes split three to two are kept by a majority of three, on set vote patterns
+1      ``recalibrate`` before the first calibration is ignored: high at reset release, pulsed
+       and held high
+2      a rising ``enable`` calibrates in 46 cycles and holds the code, offsets of both signs
+3      ``enable`` already high at reset release starts exactly one calibration in 300 cycles
+4      a second rising ``enable`` after the offset moved gives the new code
+5      ``enable`` falling and rising mid-search restarts at 100000
+6      reset mid-search returns the reset outputs, and nothing starts until the next enable
+7      offsets beyond the trim span end at code 0 or 63 with ``done`` high
+8      noise in the votes moves the held code by one step at most (3 seeds, 8 offsets)
+9      votes split three to two are kept by a majority of three, on set vote patterns
+10     ``done`` rises one cycle after the edge that sets the final code and releases the short,
+       after full searches and after recalibrations both ways
+11     drifts of 0, +-1, +-3 and +-7 steps: the recalibration holds the full search's code, in
+       16, 22, 16, 34, 28, 52 and 52 cycles
+12     drifts of +-9 steps end after eight trials, seven steps along, in 52 cycles
+13     recalibrations at and next to codes 0 and 63 end at the rail
+14     ``recalibrate`` is ignored during a full search, during a recalibration, after a reset
+       and while held high
+15     a rising ``enable`` during a recalibration runs the full search in 46 cycles
+16     reset during a recalibration, released with each level of ``enable`` and ``recalibrate``
+17     noise in the votes of a recalibration (3 seeds, 4 drifts) moves the held code by one
+       step at most
+18     each start input on the first idle cycle after a search and after a recalibration, each
+       high at reset release, and both rising in one cycle, where ``enable`` wins
+19     votes of a recalibration split three to two, with the discarded decision set against
+       the count
 ====== =====================================================================================
 
-The reset test (same script) asserts ``rst_n`` at arbitrary times, from power-up and 24 times
-mid-search with a pseudo-random ``decision``, and checks that no output is unknown on any
-``clk`` edge from then on.
+The reset test (same script) asserts ``rst_n`` at arbitrary times with a pseudo-random
+``decision``: from power-up, 24 times mid-search, 24 times mid-recalibration and between random
+``enable`` and ``recalibrate`` edges over 1600 cycles. It checks that no output is unknown on
+any ``clk`` edge from then on.
 
 The stock OpenROAD flow (``flow/run.sh``, ``flow/config.mk``, ``flow/constraint.sdc``) places
 and routes the logic on sky130hd at 4 ns, and times it at the slow
 (``sky130_fd_sc_hd__ss_100C_1v60``) and fast (``sky130_fd_sc_hd__ff_n40C_1v95``) Liberty corners
-with a 5 % derate. The die is 64 by 64 um with 24 flip-flops. Its figures are in the table above.
+with a 5 % derate. ``recalibrate`` has the input delays of ``enable``. The logic has 30
+flip-flops, 26 of them behind the clock gate, and 307 cells. The script checks that the gate
+cell is in the routed netlist and clocks the search registers, and that its enable is timed.
+Its figures are in the table above.
 
 What was not shown
 ------------------
@@ -364,8 +518,14 @@ What was not shown
   the latest valid time grew to 0.67 ns, within the 1 ns limit. The planted circuit fault takes
   the bias to a quarter of its current, which the ``decision_errors`` and ``decision_valid``
   rows catch at every corner.
-- The logic's power is the flow's estimate with default switching activity, not a simulated
-  workload.
+- The logic's power comes from gate-level runs of the routed netlist with the kit's Verilog
+  models, which have no timing, and a pseudo-random ``decision``. Glitches are not in it. The
+  flow's default-activity estimate (1.50 mW slow, 2.17 mW fast) takes the gated clock as running
+  all the time and is printed only for comparison.
+- The logic's clock tree is drawn by the flow script itself: the gate cell and one
+  ``sky130_fd_sc_hd__clkbuf_16`` behind it drive the 26 search registers, and the four
+  free-running flip-flops sit on ``clk`` directly. The stock tree builder put two buffer levels
+  behind the gate, which the 2.0 ns output budget could not spare at the slow corner.
 
 Plots
 -----

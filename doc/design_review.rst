@@ -29,18 +29,21 @@ otherwise; the crossing runs are in ``doc/crossings.rst``.
    * - A clock gate hides a second rising ``enable``, or an ``enable`` held high recalibrates
        every 46 cycles
      - major
-     - No clock gate. The edge detector and reset synchronizer run on the free-running ``clk``; a
-       rising ``enable`` restarts at 100000.
+     - The edge detector and reset synchronizer run on the free-running ``clk``, and a rising
+       ``enable`` restarts at 100000. The clock gate that the recalibration mode later added
+       covers the search registers alone and opens on the detectors' start pulses (see
+       "Drawn core and macro").
      - ``logic`` bench around the model: a second rising ``enable`` after ``done`` takes the
        moved offset, a rising ``enable`` mid-search restarts at 100000, and ``enable`` held high
        for 300 cycles gives one calibration (0 failures). The reset test found no unknown output.
-       ``function`` finished in 45 cycles at every corner.
+       ``function`` finished in 46 cycles at every corner.
    * - Preamplifier gain and output common mode cannot both hold with the tails fixed from
        ``iref``
      - major
      - Load of 1.35 kohm (``res_high_po``, 1.41 by 4.7 um) and a 40/0.2 um pair.
      - ``noise`` operating point at vcm 1.0 V: gain 4.79, output common mode 1.375 V (ff_hot:
-       gain 4.08; ss_cold, vcm 1.2 V: output common mode 1.261 V). The master tail's margin (Vds - Vdsat) needs device parameters, which the
+       gain 4.08; ss_cold, vcm 1.2 V: output common mode 1.261 V). The master tail's margin (Vds
+       - Vdsat) needs device parameters, which the
        extracted netlist does not name, so it comes from a one-off run of the earlier ``noise``
        deck on the schematic: at least 0.073 V (ss_cold, vcm 1.2 V).
    * - The model's decision-time fit at 100 mV overdrive saturates the master
@@ -137,7 +140,8 @@ otherwise; the crossing runs are in ``doc/crossings.rst``.
        bench of secant steps on operating points, and drawn cells simulated with their fingers
        merged.
      - The CI run on commit 6eeff7f: 58.4 CPU-minutes in all (user and system); the CI run on
-       commit 9a2eac8, with the drawn macro: 31.5 CPU-minutes. At tt, the faster ``calibrate`` held the same codes as the
+       commit 9a2eac8, with the drawn macro: 31.5 CPU-minutes. At tt, the faster ``calibrate``
+       held the same codes as the
        earlier settings on two mismatch samples, with thresholds within 9 uV (62 s against
        335 s of CPU for one sample, schematic).
 
@@ -145,9 +149,8 @@ Drawn core and macro
 --------------------
 
 A later review of the landed design found the first finding below, and a review of the plan for
-the drawn macro and the recalibration mode found the others. The recalibration mode is not built
-yet, so its findings stand in its row of the pending list. The figures come from the runs named
-in each row, on the extracted macro unless the row says otherwise.
+the drawn macro and the recalibration mode found the others. The figures come from the runs
+named in each row, on the extracted macro unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -175,18 +178,34 @@ in each row, on the extracted macro unless the row says otherwise.
        it by at most 0.031 mV.
    * - ``done`` rises on the edge that releases the short, while the input chain still settles
      - major
-     - Part of the recalibration mode: release the short and set the code on one edge and raise
-       ``done`` one cycle later.
-     - Not built; row ``recalibration`` of ``signoff/pending``.
+     - The release edge sets the final code and lowers ``short_inputs``, and ``done`` rises one
+       cycle later, for the full search (46 cycles) and the recalibration alike. ``out`` is
+       stated valid from the first sampling edge after ``done``.
+     - ``logic`` bench case 10: ``short_inputs`` falls with the final code on one edge and
+       ``done`` rises on the next, after full searches and recalibrations both ways (0
+       failures). ``function`` decides from the first sampling edge after ``done``, -2.5 mV
+       after +50 mV that arrived as the short released, at every corner: 0 errors in 46 cycles
+       at tt (``signoff sim``, 23 December 2026).
    * - A clock gate of the search registers drops the one-cycle start pulse
      - major
-     - Part of the recalibration mode: the gate's enable is "searching, or a start pulse".
-     - Not built; row ``recalibration`` of ``signoff/pending``.
+     - The search registers run on ``sky130_fd_sc_hd__dlclkp_1``, whose enable is "searching, or
+       a start pulse of ``enable`` or ``recalibrate``", with the start pulses from the edge
+       detectors on the free-running ``clk``.
+     - ``logic`` bench case 18: each start input on the first idle cycle after a search and
+       after a recalibration, each high at reset release, and both in one cycle (0 failures).
+       A copy of the logic with the gate opened by "searching" alone failed the bench (a run
+       outside CI). The flow's own check finds the gate cell in the routed netlist clocking the
+       26 search registers, with 0.581 ns of setup and 0.444 ns of hold slack on its enable at
+       the worse corner of each (flow run of 23 December 2026).
    * - A fast input leaks through the short during a recalibration
      - major
-     - Part of the recalibration mode: the pins must be quiet or slow, and a tone is measured at
-       20, 60 and 125 MHz.
-     - Not built; row ``recalibration`` of ``signoff/pending``.
+     - The datasheet states that a recalibration needs quiet or slow pins, with the tone's effect
+       measured at 20, 60 and 125 MHz.
+     - Own row ``offset_recalibrated_tone``: the ``recalibrate`` bench with a 20 MHz tone of 50 mV
+       peak on each pin through the recalibration, at every corner: 0.066, 0.848 and 0.168 mV at
+       tt, ss_cold and ff_hot (``signoff sim``, 23 December 2026).
+       ``make recalibration-tones`` at tt (a run outside CI): 0.066 mV with no tone and with 20
+       and 60 MHz, and one code lower with 0.785 mV at 125 MHz.
    * - A 1 % matching target for the new wires cannot be met, since the drawn cells alone differ
        by 0.2 fF of 17 fF
      - minor
@@ -203,5 +222,9 @@ in each row, on the extracted macro unless the row says otherwise.
        (SIGNOFF PASS, 23 December 2026).
    * - An upward drift of d steps takes d + 2 trials, not d + 1
      - minor
-     - Part of the recalibration mode's cycle count.
-     - Not built; row ``recalibration`` of ``signoff/pending``.
+     - The cycle count is 2 + 6 (d + 2) + 2 for d steps up and 2 + 6 (d + 1) + 2 down, within
+       the eight-trial end.
+     - ``logic`` bench case 11: drifts of 0, +1, -1, +3, -3, +7 and -7 steps took 16, 22, 16,
+       34, 28, 52 and 52 cycles. Own row ``recalibration_cycles`` (at most 40, four steps up)
+       on the ``recalibrate`` bench: 40 cycles for a change from code 31 to 35 at every corner
+       (``signoff sim``, 23 December 2026).

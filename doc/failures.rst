@@ -216,3 +216,32 @@ the well edge, fingers placed with the wrong origin) and of the trim DAC (metal1
 tap contact) failed DRC too, each mended by redrawing that piece. The core's own row was first
 judged on the converter's schematic, which an analog configuration does not sign off; the core's
 configuration now loads the slave with the drawn converter.
+
+Logic timing behind the clock gate
+----------------------------------
+
+The first flow run of the logic with its search registers behind ``sky130_fd_sc_hd__dlclkp_1``
+and the ``recalibrate`` input ended at -1.55 ns of setup slack and -0.23 ns of hold slack, where
+the ungated logic had met both. The stock tree builder put two buffer levels behind the gate
+(1.27 ns of clock latency at the slow corner), and the 2.0 ns output budget of ``trim``,
+``short_inputs`` and ``done`` could not carry that. The kit's set flip-flops, which the
+registers that reset to one were mapped to, take 1.3 to 1.5 ns from clock to output at the slow
+corner, the kit's adder cells put a ripple into the code's step, the speed script buried the
+late ``enable`` and ``recalibrate`` under several levels, and an output port buffer behind the
+placer's own buffer gave the outputs two stages. Fix, in ``flow/``: the gated net is driven by
+the gate and one ``clkbuf_16`` placed at its registers' centre (0.66 to 0.75 ns), the tree
+builder skips ``clk``, set flip-flops are not used, synthesis maps without the adder cells with
+the area script, and only the inputs get port buffers. The flow then gave 0.141 ns of setup
+slack at the slow corner and 0.196 ns of hold slack at the fast one, with no routing violation.
+
+Logic power while holding
+-------------------------
+
+The gate-level activity of the routed logic while it holds the code gave 0.0615 mW with the
+fast Liberty (1.95 V, -40 C), over the 0.05 mW aimed at, and 0.0445 mW with the slow one. Of
+the 0.0615 mW, the four flip-flops that stay on the free-running ``clk`` (the reset
+synchronizer and the two edge detectors) draw 12 uW each by their clock pins, the gate cell
+7.6 uW and the ``decision`` input buffer 5.7 uW. The kit's flip-flops without reset draw the
+same clock power as those with it (0.026 against 0.029 pJ a rising clock edge in the fast
+Liberty), so no choice of cell reaches the aim while those four stay ungated, which they must
+for a second start edge to be seen. It stays open in ``signoff/pending`` with its figure.

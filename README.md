@@ -21,14 +21,31 @@ successive-approximation search on a 6-bit trim DAC that injects into the preamp
 Every row of the specification is met at tt, ss_cold and ff_hot, with the whole macro simulated
 from the flat extraction of its drawn layout: the core (preamplifier, master and slave), the trim
 DAC, the bias mirror and the converter, with every wire between them. The comparator decides
-1 mV at 500 MS/s with no error and a valid output at most 0.552 ns after the sampling edge,
-calibrates in 45 cycles to at most 0.449 mV of offset over 24 mismatch samples, and draws
-3.52 mW at tt, plus 0.48 to 0.70 mW for the calibration logic from the flow's power report, so
-4.22 mW at most against the 5 mW of the specification. The real-number model agrees with the
-extracted transistors within 1.4 % on the decision time at 1 mV. The logic passes its own bench,
-its reset test and the stock OpenROAD flow with no violation and no negative slack. Every drawn
-cell, the core and the macro are DRC and LVS clean, and the macro (93.6 by 141.1 um) comes with
-a LEF abstract.
+1 mV at 500 MS/s with no error, calibrates in 46 cycles, follows a drift of the offset with a
+recalibration from the held code, and gates its logic's clock while it holds the code. The
+real-number model agrees with the extracted transistors within 1.4 % on the decision time at
+1 mV. The logic passes its own bench, its reset test and the stock OpenROAD flow with no
+violation and no negative slack. Every drawn cell, the core and the macro are DRC and LVS clean,
+and the macro (93.6 by 141.1 um) comes with a LEF abstract.
+
+| figure | limit | worst of tt, ss_cold, ff_hot | source |
+|---|---|---|---|
+| decision errors, 1 mV after 50 mV, 500 MS/s | 0 | 0 | extracted macro |
+| output valid after the sampling edge | 1 ns | 0.552 ns | extracted macro |
+| calibration, enable to done | 64 cycles | 46 cycles | extracted macro with the logic |
+| offset after calibration, 24 mismatch samples | 1.5 mV | 0.449 mV | extracted macro with the logic |
+| recalibration after a drift of four steps up | 40 cycles, own row | 40 cycles | extracted macro with the logic |
+| offset after that recalibration | 1.5 mV, own row | 0.168 mV | extracted macro with the logic |
+| the same with a 20 MHz tone of 50 mV peak on each pin | 1.5 mV, own row | 0.848 mV | extracted macro with the logic |
+| trim step | 1.2 mV | 1.004 mV | extracted macro |
+| input-referred noise (estimate) | 0.8 mV rms | 0.241 mV rms | extracted macro |
+| macro power at tt | 5 mW | 3.52 mW | extracted macro |
+| logic power, holding / calibrating | printed, 0.05 mW aimed at holding | 0.0615 / 0.825 mW | routed logic, gate-level activity |
+| model decision time error at 1 mV | 20 % | 1.38 % | model against extracted macro |
+
+With the logic, the macro and logic draw 3.58 mW at tt while the code is held and 4.35 mW at
+most while it calibrates. The logic's power while holding misses the 0.05 mW aimed at with the
+fast Liberty, because the four flip-flops that stay on the free clock draw 48 uW there.
 
 `doc/datasheet.rst` is the user guide: ports, timing, calibration, every figure at each corner
 with its limit, source and bench, the offset of each sample before and after trim, the model and
@@ -48,7 +65,8 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
     make sim          # the function bench at tt
     make test         # the tcltest suite, the wiring bounds, then signoff run on each configuration in signoff/
     make crossings    # the shortest benches at the crossing corners, outside CI
-    make model-runs   # the model's long calibration and error-rate records, outside CI
+    make model-runs   # the model's long calibration, recalibration and error-rate records, outside CI
+    make recalibration-tones  # recalibrations with 50 mV tones at 20, 60 and 125 MHz at tt, outside CI
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
 run named above, on commit 9a2eac8 with an empty home folder, took 30.4 minutes of user and
