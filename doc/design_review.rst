@@ -185,7 +185,7 @@ named in each row, on the extracted macro unless the row says otherwise.
        ``done`` rises on the next, after full searches and recalibrations both ways (0
        failures). ``function`` decides from the first sampling edge after ``done``, -2.5 mV
        after +50 mV that arrived as the short released, at every corner: 0 errors in 46 cycles
-       at tt (``signoff sim``, 23 December 2026).
+       at tt, ss_cold and ff_hot (CI run on commit ae0556c).
    * - A clock gate of the search registers drops the one-cycle start pulse
      - major
      - The search registers run on ``sky130_fd_sc_hd__dlclkp_1``, whose enable is "searching, or
@@ -196,14 +196,14 @@ named in each row, on the extracted macro unless the row says otherwise.
        A copy of the logic with the gate opened by "searching" alone failed the bench (a run
        outside CI). The flow's own check finds the gate cell in the routed netlist clocking the
        26 search registers, with 0.581 ns of setup and 0.444 ns of hold slack on its enable at
-       the worse corner of each (flow run of 23 December 2026).
+       the worse corner of each (CI run on commit ae0556c).
    * - A fast input leaks through the short during a recalibration
      - major
      - The datasheet states that a recalibration needs quiet or slow pins, with the tone's effect
        measured at 20, 60 and 125 MHz.
      - Own row ``offset_recalibrated_tone``: the ``recalibrate`` bench with a 20 MHz tone of 50 mV
        peak on each pin through the recalibration, at every corner: 0.066, 0.848 and 0.168 mV at
-       tt, ss_cold and ff_hot (``signoff sim``, 23 December 2026).
+       tt, ss_cold and ff_hot (CI run on commit ae0556c).
        ``make recalibration-tones`` at tt (a run outside CI): 0.066 mV with no tone and with 20
        and 60 MHz, and one code lower with 0.785 mV at 125 MHz.
    * - A 1 % matching target for the new wires cannot be met, since the drawn cells alone differ
@@ -227,4 +227,4 @@ named in each row, on the extracted macro unless the row says otherwise.
      - ``logic`` bench case 11: drifts of 0, +1, -1, +3, -3, +7 and -7 steps took 16, 22, 16,
        34, 28, 52 and 52 cycles. Own row ``recalibration_cycles`` (at most 40, four steps up)
        on the ``recalibrate`` bench: 40 cycles for a change from code 31 to 35 at every corner
-       (``signoff sim``, 23 December 2026).
+       (CI run on commit ae0556c).

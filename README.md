@@ -49,9 +49,11 @@ fast Liberty, because the four flip-flops that stay on the free clock draw 48 uW
 
 `doc/datasheet.rst` is the user guide: ports, timing, calibration, every figure at each corner
 with its limit, source and bench, the offset of each sample before and after trim, the model and
-its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit 9a2eac8
-(`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run` writes to
-`build/signoff/cotlatch/spec/table.md`.
+its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit
+ae0556c (`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run`
+writes to `build/signoff/cotlatch/spec/table.md`. The model's long records come from
+`make model-runs` on commit f18dfda, and the recalibrations with faster tones from one run of
+`make recalibration-tones`.
 
 ## Building and testing
 
@@ -69,11 +71,9 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
     make recalibration-tones  # recalibrations with 50 mV tones at 20, 60 and 125 MHz at tt, outside CI
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
-run named above, on commit 9a2eac8 with an empty home folder, took 30.4 minutes of user and
-1.1 minutes of system CPU time, 5 min 18 s of wall time on 8 cores. A later run on commit
-37cc06a, after the layout scripts were regrouped, gave the same figures in every configuration
-and took 36.0 minutes of user and 1.2 of system CPU time, 6 min 5 s of wall time; on 2 cores
-that CPU time would take about 19 minutes (an estimate, not a run on such a machine).
+run named above, on commit ae0556c with an empty home folder, took 36.0 minutes of user and
+1.2 minutes of system CPU time, 6 min 21 s of wall time on 8 cores. On 2 cores that CPU time
+would take about 19 minutes (an estimate, not a run on such a machine).
 
 The model's corner file is written by `tclsh model/corners.tcl build/signoff/cotlatch` after a
 sign-off run. The datasheet's curves are drawn by `python3 doc/plots/datasheet.py` from the same
