@@ -55,9 +55,8 @@ set session [cotlatch::ngspice open $folder/calibrate.sp $folder/calibrate.log]
 # Stop once done rises, or 64 cycles after enable
 set half [expr {$vdd / 2}]
 cotlatch::ngspice command $session "stop when v(done) > $half\n[cotlatch::bench tran 272n]"
-cotlatch::ngspice command $session "let end_time = time\[length(time) - 1\]\nlet end_done = v(done)\[length(time) - 1\]"
-set end_time [cotlatch::ngspice value $session end_time]
-if {[cotlatch::ngspice value $session end_done] < $half || $end_time > 270.5e-9} {
+lassign [cotlatch::bench last_point $session] end_time end_done
+if {$end_done < $half || $end_time > 270.5e-9} {
     error "calibration had not finished 64 cycles after enable"
 }
 set code 0
@@ -86,15 +85,8 @@ puts "code = $code"
 set last_decision [expr {$code & 1}]
 
 # Hold codes through the kit buffers in one session, so the sample stays the same
-proc bits {code short} {
-    set parameters {}
-    foreach bit {0 1 2 3 4 5} {
-        lappend parameters bit$bit [expr {($code >> $bit) & 1}]
-    }
-    return [list {*}$parameters short $short]
-}
 cotlatch::bench deck $folder/held.sp "cotlatch held code" \
-        [list period $period edge $edge offset 0 shape 1 {*}[bits $code 0]] \
+        [list period $period edge $edge offset 0 shape 1 {*}[cotlatch::bench code_parameters $code 0]] \
         "$fixture\n.include \$ROOT/bench/fixture/code.sp\n[pattern [expr {$trial_edge - 2.5e-9}]]"
 set session [cotlatch::ngspice open $folder/held.sp $folder/held.log]
 
@@ -104,7 +96,7 @@ set session [cotlatch::ngspice open $folder/held.sp $folder/held.log]
 # votes are read on the next five clk edges, as the logic captures them.
 puts "run 2: repeating the last search trial at code [expr {$code | 1}]"
 set commands {"alterparam shape=1"}
-foreach {name value} [bits [expr {$code | 1}] 1] {
+foreach {name value} [cotlatch::bench code_parameters [expr {$code | 1}] 1] {
     lappend commands "alterparam $name=$value"
 }
 lappend commands reset [cotlatch::bench tran 23n]
@@ -135,7 +127,7 @@ if {($ones >= 3) != $last_decision} {
 proc threshold {held centre half_width} {
     global session period edge vdd
     puts "bisecting the threshold at code $held"
-    set settings [dict create period $period edge $edge vdd $vdd parameters [list shape 0 {*}[bits $held 0]]]
+    set settings [dict create period $period edge $edge vdd $vdd parameters [list shape 0 {*}[cotlatch::bench code_parameters $held 0]]]
     return [cotlatch::measure search [list cotlatch::bench trial $session $settings] $centre $half_width 1e-5]
 }
 set step 0.9e-3

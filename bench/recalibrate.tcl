@@ -72,14 +72,6 @@ cotlatch::bench deck $folder/recalibrate.sp "cotlatch recalibration after a drif
         [list period $period edge $edge offset 0 drift $drift] \
         "$cosim\n$fixture\n$logic\n.include \$ROOT/bench/fixture/drift.sp\n$shape\n$pattern"
 
-# Return the time and the level of done at the last point simulated
-proc last_point {session} {
-    cotlatch::ngspice command $session "let end_time = time\[length(time) - 1\]
-        let end_done = v(done)\[length(time) - 1\]"
-    return [list [cotlatch::ngspice value $session end_time] \
-            [cotlatch::ngspice value $session end_done]]
-}
-
 # Read the code on the trim lines, each at a clean level
 proc read_code {session at} {
     global vdd
@@ -98,21 +90,12 @@ proc read_code {session at} {
     return $code
 }
 
-# Return the deck parameters that hold a code and the short
-proc bits {code short} {
-    set parameters {}
-    foreach bit {0 1 2 3 4 5} {
-        lappend parameters bit$bit [expr {($code >> $bit) & 1}]
-    }
-    return [list {*}$parameters short $short]
-}
-
 # Calibrate from reset and stop once done rises
 puts "run 1: calibrating from reset"
 set session [cotlatch::ngspice open $folder/recalibrate.sp $folder/recalibrate.log]
 cotlatch::ngspice command $session "stop when v(done) > $half
     [cotlatch::bench tran [expr {$last_edge + 0.5e-9}]]"
-lassign [last_point $session] end_time end_done
+lassign [cotlatch::bench last_point $session] end_time end_done
 if {$end_done < $half || $end_time > $drift_at} {
     error "the first calibration had not finished by [ns $drift_at]s, where the drift starts"
 }
@@ -126,7 +109,7 @@ if {$tone} {
     puts [format "drawing %.2f uA from pre_n and recalibrating" [expr {1e6 * $drift}]]
 }
 cotlatch::ngspice command $session "delete all\nstop when v(done) < $half\nresume"
-lassign [last_point $session] end_time end_done
+lassign [cotlatch::bench last_point $session] end_time end_done
 if {$end_done > $half || $end_time < $cycle_zero || $end_time > $cycle_zero + $cycle} {
     error "done did not fall after the clk edge at [ns $cycle_zero]s,\
             so the recalibration did not start"
@@ -134,7 +117,7 @@ if {$end_done > $half || $end_time < $cycle_zero || $end_time > $cycle_zero + $c
 
 # Run on until done rises again, or 64 cycles
 cotlatch::ngspice command $session "delete all\nstop when v(done) > $half\nresume"
-lassign [last_point $session] end_time end_done
+lassign [cotlatch::bench last_point $session] end_time end_done
 if {$end_done < $half || $end_time > $last_edge + 0.5e-9} {
     error "done had not risen within 64 cycles of the clk edge at [ns $cycle_zero]s"
 }
@@ -177,7 +160,7 @@ set held "$fixture
 .param drift=$drift
 vdrift_shape drift_shape 0 dc 1"
 set settings [dict create period $period edge $edge vdd $vdd parameters {} \
-        code [bits $code_after 0] fixture $held]
+        code [cotlatch::bench code_parameters $code_after 0] fixture $held]
 set threshold [cotlatch::bench threshold $folder $settings 1e-5]
 
 # Print the figures

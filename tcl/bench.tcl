@@ -5,7 +5,7 @@ package require cotlatch::ngspice
 package require cotlatch::measure
 
 namespace eval ::cotlatch::bench {
-    namespace export deck trial tran threshold sequence logic
+    namespace export deck trial tran threshold sequence logic code_parameters last_point
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -116,6 +116,23 @@ proc ::cotlatch::bench::logic {folder} {
     set cosim [string map [list {$ROOT/build/rtl/cotlatch_calibration.vvp} ./calibration.vvp] [read $channel]]
     close $channel
     return $cosim
+}
+
+# Return the deck parameters bit0 to bit5 and short that hold a code
+proc ::cotlatch::bench::code_parameters {code short} {
+    set parameters {}
+    foreach bit {0 1 2 3 4 5} {
+        lappend parameters bit$bit [expr {($code >> $bit) & 1}]
+    }
+    return [list {*}$parameters short $short]
+}
+
+# Return the time and the level of done at the last point of a stopped transient
+proc ::cotlatch::bench::last_point {session} {
+    cotlatch::ngspice command $session "let end_time = time\[length(time) - 1\]
+        let end_done = v(done)\[length(time) - 1\]"
+    return [list [cotlatch::ngspice value $session end_time] \
+            [cotlatch::ngspice value $session end_done]]
 }
 
 package provide cotlatch::bench 1.0
