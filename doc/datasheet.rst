@@ -167,8 +167,9 @@ While the inputs are shorted, the open series switch of ``inn`` still couples it
 preamplifier's ``inn``-side gate, and that coupling grows with frequency. A recalibration, like
 the start-up search, therefore needs quiet or slow pins. The ``recalibrate_tone`` bench runs a 20 MHz tone of 50 mV peak on each
 pin through a recalibration at every corner, and ``make recalibration-tones`` repeats the
-recalibration at tt with 50 mV peak at 20, 60 and 125 MHz (one run outside CI, 23 December
-2026, each tone starting at one phase, with the drift of the ``recalibrate`` bench):
+recalibration at tt with 50 mV peak at 20, 60 and 125 MHz, on the extracted macro with the
+logic (one run outside CI, 23 December 2026, each tone starting at one phase, with the drift of
+the ``recalibrate`` bench):
 
 ============= ========== ===== ================
 tone          held code  steps offset after, mV
@@ -192,8 +193,10 @@ The search registers run on a clock gated by ``sky130_fd_sc_hd__dlclkp_1``. The 
 synchronizer and the edge detectors of ``enable`` and ``recalibrate`` run on the free ``clk``.
 The gate is open while a search or a recalibration runs, and in the cycle of a start pulse from
 either edge detector, so that the start edge reaches the registers. While the code is held
-only the four free-running flip-flops and the gate cell see the clock. The flow takes the logic's power from a gate-level Icarus run
-of the routed netlist in each state, whose switching activity OpenROAD reads from the run's VCD:
+only the four free-running flip-flops and the gate cell see the clock.
+
+The flow takes the logic's power from a gate-level Icarus run of the routed netlist in each
+state, whose switching activity OpenROAD reads from the run's VCD:
 
 =================================== ================== ==================
 state                               slow Liberty, mW   fast Liberty, mW
@@ -266,9 +269,10 @@ logic power calibrating, fast Liberty, uW          printed                   774
 ================================================== ========================= ===== ======= ====== ============================ ===================
 
 The 1 GS/s pattern, a stretch target that gates nothing, gave 9 errors at ss_cold with vcm 1.0 V
-on the extracted macro; on the extracted core with schematic blocks it had given none. The
-drawn converter is about 90 ps slower than its schematic at that corner, which takes the
-output past the next edge at 1 ns.
+on the extracted macro. On the extracted core with schematic blocks it had given none. The
+record of that run shows wrong decisions, not late ones: after each failing 1 mV test, ``out``
+stays at the rail of the 50 mV decision before it through the whole period. The cause is not
+found yet, and the row stands in ``signoff/pending``.
 
 The logic's and the flow's figures come from one run each, which no transistor corner bears
 on. The flow's slacks are the worst of its slow and fast Liberty corners.

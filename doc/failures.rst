@@ -222,17 +222,24 @@ Logic timing behind the clock gate
 
 The first flow run of the logic with its search registers behind ``sky130_fd_sc_hd__dlclkp_1``
 and the ``recalibrate`` input ended at -1.55 ns of setup slack and -0.23 ns of hold slack, where
-the ungated logic had met both. The stock tree builder put two buffer levels behind the gate
-(1.27 ns of clock latency at the slow corner), and the 2.0 ns output budget of ``trim``,
-``short_inputs`` and ``done`` could not carry that. The kit's set flip-flops, which the
-registers that reset to one were mapped to, take 1.3 to 1.5 ns from clock to output at the slow
-corner, the kit's adder cells put a ripple into the code's step, the speed script buried the
-late ``enable`` and ``recalibrate`` under several levels, and an output port buffer behind the
-placer's own buffer gave the outputs two stages. Fix, in ``flow/``: the gated net is driven by
-the gate and one ``clkbuf_16`` placed at its registers' centre (0.66 to 0.75 ns), the tree
-builder skips ``clk``, set flip-flops are not used, synthesis maps without the adder cells with
-the area script, and only the inputs get port buffers. The flow then gave 0.141 ns of setup
-slack at the slow corner and 0.196 ns of hold slack at the fast one, with no routing violation.
+the ungated logic had met both. The same settings run again (``flow/config.mk`` of commit
+a69f430 on the new logic) gave -1.52 and -0.22 ns, and its timing report shows both paths. The
+setup path runs at the slow corner from the vote counter ``ones[0]`` through four of the kit's
+half-adder cells, which synthesis had mapped the counter and the code's step onto, into
+``trim[5]``, a set flip-flop (``dfstp_2``): 5.3 ns from its clock to that D pin in a 4 ns cycle.
+The hold path runs from the ``decision`` port into ``decision_q``, whose clock arrives 1.25 ns
+after ``clk`` through two buffers ahead of the gate, the gate and two buffers behind it, against
+the 0.6 ns minimum input delay of ``decision``. A second run without the adder cells and with
+Yosys's area script met the register paths and left -0.66 ns on the output ``trim[5]``: 1.26 ns
+of clock latency, 1.18 ns from clock to output of its set flip-flop (``dfstp_1``) and 0.22 ns
+through the output port's buffer, against the 2.0 ns after ``clk`` that ``trim``,
+``short_inputs`` and ``done`` are given, and -0.26 ns of hold on ``decision`` as before.
+
+Fix, in ``flow/``: the gated net is driven by the gate and one ``clkbuf_16`` placed at its
+registers' centre (0.66 to 0.75 ns of latency), the tree builder skips ``clk``, set flip-flops
+are not used, synthesis maps without the adder cells with the area script, and only the inputs
+get port buffers. The flow then gave 0.141 ns of setup slack at the slow corner and 0.196 ns of
+hold slack at the fast one, with no routing violation.
 
 Logic power while holding
 -------------------------
