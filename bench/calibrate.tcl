@@ -1,8 +1,8 @@
 # Calibration bench
 #
-# Usage: tclsh bench/calibrate.tcl ?tone?
-# Run 1 calibrates from reset with +10 mV at the pins, or with a 20 MHz tone
-# of 50 mV peak on each pin on top of it. Run 2 holds the final code through
+# Usage: tclsh bench/calibrate.tcl ?tone? ?FREQUENCY?
+# Run 1 calibrates from reset with +10 mV at the pins, or with a tone of 50 mV
+# peak on each pin on top of it, at 20 MHz unless FREQUENCY gives its hertz. Run 2 holds the final code through
 # the kit buffers, repeats the last search trial, and bisects the threshold
 # at the final code and at codes 31 and 32.
 #
@@ -17,11 +17,20 @@ package require cotlatch::ngspice
 package require cotlatch::bench
 
 set tone [expr {[lindex $argv 0] eq "tone"}]
+if {[llength $argv] > 2 || ([llength $argv] > 0 && !$tone)} {
+    error "usage: calibrate.tcl ?tone? ?FREQUENCY?"
+}
+set tone_hz 20e6
+if {[llength $argv] == 2} {
+    set tone_hz [lindex $argv 1]
+    if {![string is double -strict $tone_hz] || $tone_hz <= 0} {
+        error "tone frequency "$tone_hz" is not a positive number of hertz"
+    }
+}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set period 2e-9
 set edge 1e-9
-set tone_hz 20e6
 set fixture ".include \$ROOT/bench/fixture/macro.sp"
 
 # Return the input: +10 mV, and the tone advanced by shift seconds, scaled by shape

@@ -1,17 +1,22 @@
 # Decision bench
 #
-# Usage: tclsh bench/decide.tcl RATE ?ADVANCE?, with RATE in samples per second and
-# ADVANCE the time in seconds by which each input change comes before its
-# sampling edge (by default 0.9 of a period, a tenth of a period after the
-# previous edge).
+# Usage: tclsh bench/decide.tcl RATE ?ADVANCE? ?tone?, with RATE in samples per
+# second and ADVANCE the time in seconds by which each input change comes before
+# its sampling edge (by default 0.9 of a period, a tenth of a period after the
+# previous edge). With tone, both sources carry a common-mode tone of 100 mV
+# peak at 241 MHz around 1.1 V, and the pattern runs once more without it.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require cotlatch::measure
 package require cotlatch::ngspice
 package require cotlatch::bench
 
+set tone [expr {[lindex $argv end] eq "tone"}]
+if {$tone} {
+    set argv [lrange $argv 0 end-1]
+}
 set rate [lindex $argv 0]
 if {![string is double -strict $rate] || $rate <= 0} {
-    error "usage: decide.tcl RATE, with the sample rate in samples per second"
+    error "usage: decide.tcl RATE ?ADVANCE? ?tone?, with the sample rate in samples per second"
 }
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -29,7 +34,11 @@ set fixture ".include \$ROOT/bench/fixture/macro.sp\n.include \$ROOT/bench/fixtu
 
 # Bisect the threshold at code 100000 to 10 uV
 puts "bisecting the threshold at [format %g $rate] samples per second"
-set settings [dict create period $period edge $edge vdd $vdd parameters {} code $code fixture $fixture]
+set quiet {}
+if {$tone} {
+    set quiet {vcm 1.1}
+}
+set settings [dict create period $period edge $edge vdd $vdd parameters $quiet code $code fixture $fixture]
 set threshold [cotlatch::bench threshold $folder $settings 1e-5]
 puts [format "threshold_mv = %.4f" [expr {1000 * $threshold}]]
 
@@ -42,9 +51,37 @@ foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }
 
-# Run the pattern
-puts "deciding [llength $bits] inputs"
-set record [cotlatch::bench sequence $folder $settings $inputs $advance]
+# Run the pattern, with the tone and then without it
+set differences {pins {v(inp) - v(inn)} sources {v(inp_source) - v(inn_source)}}
+if {$tone} {
+    puts "deciding [llength $bits] inputs without the tone"
+    file mkdir $folder/quiet $folder/tone
+    set record [cotlatch::bench sequence $folder/quiet $settings $inputs $advance $differences]
+    set quiet_record [lmap pins [dict get $record pins] sources [dict get $record sources] {
+        expr {$pins - $sources}
+    }]
+    set quiet_times [dict get $record time]
+    dict set settings parameters {vcm 1.1 cm_peak 0.1}
+    puts "deciding [llength $bits] inputs with the tone"
+    set record [cotlatch::bench sequence $folder/tone $settings $inputs $advance $differences]
+    set tone_record [lmap pins [dict get $record pins] sources [dict get $record sources] {
+        expr {$pins - $sources}
+    }]
+
+    # Compare the pins over the 0.3 ns before each sampling edge, the input that the edge decides
+    # on; between them the pins still settle from the source's own 50 mV steps, whose settling the
+    # tone's common mode modulates through the series gates
+    set windows {}
+    for {set index 1} {$index <= [llength $inputs]} {incr index} {
+        set sampling [expr {$edge + $index * $period}]
+        lappend windows [expr {$sampling - 0.3e-9}] $sampling
+    }
+    set disturbance [cotlatch::measure difference [dict get $record time] $tone_record \
+            $quiet_times $quiet_record $edge $windows]
+} else {
+    puts "deciding [llength $bits] inputs"
+    set record [cotlatch::bench sequence $folder $settings $inputs $advance]
+}
 
 # Judge each decision against 1 ns, or the period where that is shorter
 set limit [expr {min(1e-9, $period)}]
@@ -53,3 +90,6 @@ set result [cotlatch::measure decisions [dict get $record time] [dict get $recor
 puts "valid times in ns: [dict get $result times]"
 puts "errors = [dict get $result errors]"
 puts [format "valid_ns = %.4f" [dict get $result valid_ns]]
+if {$tone} {
+    puts [format "disturbance_mv = %.4f" [expr {1000 * $disturbance}]]
+}

@@ -21,7 +21,7 @@ xload out out 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
 cout out 0 10f
 
 .control
-* read each pin's capacitance at 100 MHz from its source current
+* read each pin's capacitance at 100 MHz from its source current, one ac plot a pin
 foreach pin inp inn clkp clkn
   alter v$pin ac = 1
   ac lin 1 100meg 100meg
@@ -29,7 +29,10 @@ foreach pin inp inn clkp clkn
   let {$pin}_ff = farads * 1e15
   print {$pin}_ff
   alter v$pin ac = 0
-  destroy all
 end
+
+* compare the two input pins
+let imbalance_ff = abs(ac1.inp_ff - ac2.inn_ff)
+print imbalance_ff
 .endc
 .end

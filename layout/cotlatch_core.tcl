@@ -148,7 +148,7 @@ vline m2 $islave_x $bottom $ibias_y 0.32
 puts "cotlatch_core: labelling ports"
 pin vdd m4 [expr {($vdd_left + $vdd_right) / 2.0}] 0 1
 pin vss m4 [expr {($vss_left + $vss_right) / 2.0}] 0 2
-pin inp m2 0.0 4.7 3
+pin inp m2 16.8 4.7 3
 pin inn m2 16.0 3.9 4
 pin clkp m4 $clkp_x 0 5
 pin clkn m4 $clkn_x 0 6

@@ -106,7 +106,7 @@ set node_trunk 5.9
 set run_strap 2.3
 set calibrate_strap 3.1
 set series_strap 3.9
-set inp_strap 4.7
+set outer_strap 4.7
 set series_n_x $node_trunk
 set short_n_x 14.27
 set short_p_x 25.855
@@ -116,7 +116,9 @@ set series_p_x 33.625
 # Metal1 covers the node-side stripes over their lower part only and the pin-side stripes over
 # their upper part only, so the node and pin metal never run side by side. Local interconnect
 # carries the current along the rest of each finger, which adds about 10 ohm to a series switch.
-proc input_switch {instance type x fingers gate_side gate_strap pin_strap} {
+# A short switch splits its pin-side stripes: the outer ones and every second inner one go with
+# the body to pin_strap, the rest to other_strap, so that half its fingers reach each pin.
+proc input_switch {instance type x fingers gate_side gate_strap pin_strap {other_strap {}}} {
     global switch_row
     set row $switch_row
     if {$type eq "nfet_01v8"} {set pad 4.275} else {set pad 4.32}
@@ -145,13 +147,28 @@ proc input_switch {instance type x fingers gate_side gate_strap pin_strap} {
 
     # Collect the pin-side stripes at the top and rise to the pin strap
     set top [expr {$row + 3.3}]
+    set step [expr {$other_strap eq "" ? 2 : 4}]
     rect m2 [expr {$x - $outer - 0.18}] [expr {$top - 0.15}] [expr {$x + $outer + 0.18}] [expr {$top + 0.15}]
-    for {set k 0} {$k <= $fingers} {incr k 2} {
+    for {set k 0} {$k <= $fingers} {incr k $step} {
         stripe_via [expr {$x - $outer + 0.48 * $k}] $top 0.3
     }
     via2 $x $top
     trunk $x $top $pin_strap
     via2 $x $pin_strap
+
+    # Collect the other stripes just below and rise to the other pin's strap
+    if {$other_strap ne ""} {
+        set lower [expr {$row + 2.7}]
+        set first [expr {$x - $outer + 0.96}]
+        set last [expr {$x + $outer - 0.96}]
+        rect m2 [expr {$first - 0.18}] [expr {$lower - 0.15}] [expr {$last + 0.18}] [expr {$lower + 0.15}]
+        for {set k 2} {$k < $fingers} {incr k 4} {
+            stripe_via [expr {$x - $outer + 0.48 * $k}] $lower 0.3
+        }
+        via2 $first $lower
+        trunk $first $lower $other_strap
+        via2 $first $other_strap
+    }
 
     # Take the node-side stripes down to the gate-node line
     for {set k 1} {$k < $fingers} {incr k 2} {
@@ -163,12 +180,12 @@ proc input_switch {instance type x fingers gate_side gate_strap pin_strap} {
 # The p-channel switches stand 4.6 um clear of the deep n-well, as its spacing rule asks, and the
 # supply trunks run up through that gap.
 proc switch_half {names} {
-    global switch_row node_trunk run_strap calibrate_strap series_strap inp_strap
+    global switch_row node_trunk run_strap calibrate_strap series_strap outer_strap
     global series_n_x short_n_x short_p_x series_p_x
     lassign $names series_n short_n short_p series_p
     input_switch $series_n nfet_01v8 $series_n_x 12 -1 $run_strap $series_strap
-    input_switch $short_n nfet_01v8 $short_n_x 8 1 $calibrate_strap $inp_strap
-    input_switch $short_p pfet_01v8 $short_p_x 8 -1 $run_strap $inp_strap
+    input_switch $short_n nfet_01v8 $short_n_x 8 1 $calibrate_strap $outer_strap $series_strap
+    input_switch $short_p pfet_01v8 $short_p_x 8 -1 $run_strap $outer_strap $series_strap
     input_switch $series_p pfet_01v8 $series_p_x 12 1 $calibrate_strap $series_strap
 
     # Run the gate-node line under the switches and its trunk down to the input pair
@@ -205,15 +222,31 @@ via1 $vdd_trunk $switch_row
 via2 $vdd_trunk $switch_row
 
 # Control and pin straps
-# On the left the series strap carries inp as well, joined to the inp strap at M2, so that the
-# halves stay alike.
+# Each half's series strap carries its own pin and its outer strap the other pin, which the
+# short's bodies sit on: inp, inn on the left and inn, inp on the right.
 line $run_strap [expr {-$short_p_x + 2.81}] [expr {$short_p_x - 2.81}] 0.4
 line $calibrate_strap [expr {-$series_p_x - 4.13}] [expr {$series_p_x + 4.13}] 0.4
-line $series_strap [expr {-$series_p_x - 0.19}] [expr {-$series_n_x + 0.19}] 0.4
-line $series_strap [expr {$series_n_x - 0.19}] [expr {$series_p_x + 0.19}] 0.4
-line $inp_strap [expr {-$series_p_x - 0.19}] [expr {$short_p_x + 0.19}] 0.4
-trunk -$series_p_x $series_strap $inp_strap
-via2 -$series_p_x $inp_strap
+line $series_strap [expr {-$series_p_x - 0.19}] -4.7 0.4
+line $series_strap 3.9 [expr {$series_p_x + 0.19}] 0.4
+line $outer_strap [expr {-$short_p_x - 0.19}] -3.9 0.4
+line $outer_strap 4.7 [expr {$short_p_x + 0.19}] 0.4
+
+# Cross the pins over the axis
+# inp climbs from the left series strap to metal4 and down to the right outer strap; inn climbs
+# from the right series strap and crosses above it on metal3 to the left outer strap.
+set inp_bridge 5.6
+set inn_bridge 6.4
+foreach {x y0 y1} [list -4.9 $series_strap $inp_bridge 4.9 $outer_strap $inp_bridge \
+        4.1 $series_strap $inn_bridge -4.1 $outer_strap $inn_bridge] {
+    via2 $x $y0
+    trunk $x $y0 [expr {$y1 + 0.2}]
+}
+foreach x {-4.9 4.9} {
+    rect via3 [expr {$x - 0.16}] [expr {$inp_bridge - 0.16}] [expr {$x + 0.16}] [expr {$inp_bridge + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$inp_bridge - 0.2}] [expr {$x + 0.2}] [expr {$inp_bridge + 0.2}]
+}
+rect m4 -4.9 [expr {$inp_bridge - 0.2}] 4.9 [expr {$inp_bridge + 0.2}]
+rect m3 -4.3 [expr {$inn_bridge - 0.2}] 4.3 [expr {$inn_bridge + 0.2}]
 
 # Input pair
 # Each row is a dummy, four fingers of one device, four of the other and a dummy, and the second
@@ -454,7 +487,7 @@ set side 1
 net_label vdd m3 $vdd_trunk -20.0
 net_label vss m3 $vss_trunk -20.0
 net_label ibias m1 0.0 [expr {$tail_row + 2.775}]
-net_label inp m2 0.0 $inp_strap
+net_label inp m2 16.8 $outer_strap
 net_label inn m2 16.0 $series_strap
 net_label short_inputs m1 [expr {$run_x - 0.12}] 12.0
 net_label outp m3 4.7 -38.0

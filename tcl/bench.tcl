@@ -78,8 +78,10 @@ proc ::cotlatch::bench::threshold {folder settings resolution} {
 # Decide a sequence of inputs, one a sampling edge, and record clock and output
 #
 # Each input changes the advance before its edge, on a 50 ps ramp. The
-# record's columns are time, clock (clkp - clkn) and v(out).
-proc ::cotlatch::bench::sequence {folder settings inputs advance} {
+# settings' parameters are altered before the run, as in trial. The record's
+# columns are time, clock (clkp - clkn) and v(out), then any further vectors
+# named in extra, each given as a name and an ngspice expression.
+proc ::cotlatch::bench::sequence {folder settings inputs advance {extra {}}} {
     set period [dict get $settings period]
     set edge [dict get $settings edge]
     set points [list 0 [lindex $inputs 0]]
@@ -92,11 +94,26 @@ proc ::cotlatch::bench::sequence {folder settings inputs advance} {
             "[dict get $settings fixture]\nvpattern pattern 0 pwl([join $points { }])"
 
     set stop [expr {$edge + [llength $inputs] * $period}]
+    set commands {}
+    foreach {name value} [dict get $settings parameters] {
+        lappend commands "alterparam $name=$value"
+    }
+    if {[llength $commands] > 0} {
+        lappend commands reset
+    }
+    lappend commands [tran $stop] "let clock = v(clkp) - v(clkn)"
+    set columns {time clock v(out)}
+    set vectors {clock v(out)}
+    foreach {name expression} $extra {
+        lappend commands "let $name = $expression"
+        lappend columns $name
+        lappend vectors $name
+    }
+    lappend commands "set wr_singlescale" "set wr_vecnames" "wrdata $folder/pattern.txt $vectors"
     set session [cotlatch::ngspice open $folder/pattern.sp $folder/pattern.log]
-    cotlatch::ngspice command $session "[tran $stop]\nlet clock = v(clkp) - v(clkn)
-        set wr_singlescale\nset wr_vecnames\nwrdata $folder/pattern.txt clock v(out)"
+    cotlatch::ngspice command $session [join $commands \n]
     cotlatch::ngspice close $session
-    return [cotlatch::measure read_wrdata $folder/pattern.txt {time clock v(out)}]
+    return [cotlatch::measure read_wrdata $folder/pattern.txt $columns]
 }
 
 # Link the compiled logic into a run folder and return its co-simulation subcircuit

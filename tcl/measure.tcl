@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::cotlatch::measure {
-    namespace export bisect search decisions delays trim worst read_wrdata
+    namespace export bisect search decisions delays trim worst read_wrdata difference
     namespace ensemble create
 }
 
@@ -400,6 +400,58 @@ proc ::cotlatch::measure::worst {values} {
         set magnitude [expr {abs([Number $value "value $index"])}]
         set largest [expr {max($largest, $magnitude)}]
         incr index
+    }
+    return $largest
+}
+
+# Largest difference between two records from time start on
+#
+# The reference is interpolated at each sample time of the first record, so
+# the two runs need not share their time steps. Both must cover the window.
+# Given windows, as pairs of times, only the samples inside them count.
+proc ::cotlatch::measure::difference {times values reference_times reference_values start {windows {}}} {
+    Numbers $times "time"
+    Numbers $values "value"
+    Numbers $reference_times "reference time"
+    Numbers $reference_values "reference value"
+    if {[llength $times] != [llength $values] || [llength $reference_times] != [llength $reference_values]} {
+        return -code error "a record's times and values differ in length"
+    }
+    set end [lindex $reference_times end]
+    if {[llength $times] == 0 || [lindex $times end] < $start || $end < $start
+            || [lindex $reference_times 0] > $start} {
+        return -code error "the records do not cover the window from $start"
+    }
+    set largest 0.0
+    set compared 0
+    set index 1
+    Numbers $windows "window time"
+    if {[llength $windows] % 2} {
+        return -code error "windows must come in pairs of times"
+    }
+    foreach t $times value $values {
+        if {$t < $start || $t > $end} {
+            continue
+        }
+        set inside [expr {[llength $windows] == 0}]
+        foreach {from to} $windows {
+            if {$t >= $from && $t <= $to} {
+                set inside 1
+                break
+            }
+        }
+        if {!$inside} {
+            continue
+        }
+        while {$index < [llength $reference_times] - 1 && [lindex $reference_times $index] < $t} {
+            incr index
+        }
+        set reference [Interpolate $reference_times $reference_values $index $t]
+        set largest [expr {max($largest, abs($value - $reference))}]
+        incr compared
+    }
+    if {$compared == 0} {
+        return -code error "no sample falls in the window from $start"
     }
     return $largest
 }

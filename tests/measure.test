@@ -555,4 +555,37 @@ test wrdata-2.8 {empty file fails} -body {
     cotlatch::measure read_wrdata $path
 } -returnCodes error -match glob -result {*is empty}
 
+# Difference between two runs
+test difference-1.1 {a sine against a quiet run on other time steps} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 25e-12}]
+        lappend times $t
+        lappend values [expr {0.3e-3 * sin(2 * acos(-1) * 241e6 * $t) + 0.01}]
+    }
+    set quiet [cotlatch::measure difference $times $values {0 5e-9 10e-9} {0.01 0.01 0.01} 1e-9]
+    format %.4f [expr {1e3 * $quiet}]
+} -result 0.3000
+
+test difference-1.2 {samples before the start are left out} -body {
+    cotlatch::measure difference {0 1 2 3} {5 0 0.1 -0.2} {0 3} {0 0} 1
+} -result 0.2
+
+test difference-1.5 {only samples inside the windows count} -body {
+    cotlatch::measure difference {0 1 2 3 4} {0 0.4 -0.3 0.1 0.2} {0 4} {0 0} 0 {-1 0.5 2.5 3.5}
+} -result 0.1
+
+test difference-1.6 {an odd list of window times fails} -body {
+    cotlatch::measure difference {0 1} {0 0} {0 1} {0 0} 0 {0.5}
+} -returnCodes error -match glob -result {*pairs*}
+
+test difference-1.3 {a reference that ends early fails} -body {
+    cotlatch::measure difference {0 1 2 3} {0 0 0 0} {2 3} {0 0} 1
+} -returnCodes error -match glob -result {*do not cover*}
+
+test difference-1.4 {a garbled value fails} -body {
+    cotlatch::measure difference {0 1 2} {0 x 0} {0 2} {0 0} 0
+} -returnCodes error -match glob -result {*value 1 is not a number*}
+
 cleanupTests
