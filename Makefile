@@ -13,7 +13,7 @@ all: netlist layout rtl
 
 include rtl/rtl.mk
 include model/model.mk
-include bench/recalibrate.mk
+include bench/margins.mk
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)

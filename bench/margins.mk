@@ -1,9 +1,9 @@
-# Recalibration with faster tones at the pins, outside CI
+# Tone and timing margins, run outside CI
 
 RECALIBRATION_TONES := build/recalibration_tones
 RECALIBRATION_BENCHES := recalibrate recalibrate_tone recalibrate_tone_60 recalibrate_tone_125
 
-.PHONY: recalibration-tones
+.PHONY: recalibration-tones short-margins
 
 # Recalibrate at tt without a tone and with 50 mV peak at 20, 60 and 125 MHz
 recalibration-tones: all
@@ -17,3 +17,11 @@ recalibration-tones: all
 	            printf "%-22s %10s %6s %16s\n", bench, value["code_after"], value["steps"], value["offset_after_mv"] \
 	        }' $(RECALIBRATION_TONES)/spec/$$bench/tt/command.log || exit 1; \
 	done
+
+SHORT_MARGINS := build/short_margins
+
+# Calibrate at tt with 50 mV peak at 60 and 125 MHz, and decide inputs that move 0.85 and
+# 0.8 ns before their edge at ss_cold, vcm 1.0 V
+short-margins: all
+	signoff sim bench/crossings/short_margins.toml calibrate_tone_60 calibrate_tone_125 --corner tt -j 2 --out $(SHORT_MARGINS)/tones
+	signoff sim bench/crossings/short_margins.toml decide_late_085 decide_late_080 --corner ss_cold --at vcm=1.0 -j 2 --out $(SHORT_MARGINS)/late
