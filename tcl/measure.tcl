@@ -3,7 +3,8 @@
 package require Tcl 8.6
 
 namespace eval ::cotlatch::measure {
-    namespace export bisect search decisions delays trim worst read_wrdata
+    namespace export bisect search decisions delays trim worst read_wrdata \
+            crossings aperture
     namespace ensemble create
 }
 
@@ -476,6 +477,86 @@ proc ::cotlatch::measure::read_wrdata {path {columns {}}} {
         dict set picked $name [dict get $data $name]
     }
     return $picked
+}
+
+# Rising zero crossings of a record, such as the differential clock
+proc ::cotlatch::measure::crossings {times values} {
+    set count [llength $times]
+    if {$count == 0} {
+        return -code error "empty record"
+    }
+    if {[llength $values] != $count} {
+        return -code error "unequal record lengths: time $count, values [llength $values]"
+    }
+    set checked_times [Numbers $times "time sample"]
+    set checked_values [Numbers $values "sample"]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $checked_times $i] <= [lindex $checked_times $i-1]} {
+            return -code error "time sample $i ([lindex $checked_times $i] s) does not increase"
+        }
+    }
+    return [lindex [Edges $checked_times $checked_values] 0]
+}
+
+proc ::cotlatch::measure::Flip {trial crossing} {
+    set answer [uplevel #0 [linsert $trial end $crossing]]
+    if {$answer ne "0" && $answer ne "1"} {
+        return -code error "trial with the input crossing at $crossing s returned\
+                \"$answer\", expected 0 or 1"
+    }
+    return $answer
+}
+
+# Bisect the lead of an input crossing over the clock for the flip of the decision
+#
+# The trial is called with the time at which the input crosses the threshold,
+# and returns 1 when the decision is the one of the input after its crossing.
+# That holds while the crossing leads the effective sampling instant, so the
+# flip lies where the lead equals the aperture delay, the clock crossing
+# minus that instant. Leads run from low to high seconds, and the delay is
+# returned in seconds.
+proc ::cotlatch::measure::aperture {trial clock low high resolution {max_trials 14}} {
+    set clock [Number $clock "clock crossing"]
+    set low [Number $low "shortest lead"]
+    set high [Number $high "longest lead"]
+    set resolution [Positive $resolution "resolution" s]
+    if {$low >= $high} {
+        return -code error "shortest lead $low s is not below the longest lead $high s"
+    }
+    TrialLimit $max_trials
+
+    # Count halvings before any trial
+    set halvings 0
+    set width [expr {$high - $low}]
+    while {$width > $resolution} {
+        set width [expr {$width / 2.0}]
+        incr halvings
+    }
+    if {$halvings + 2 > $max_trials} {
+        return -code error "resolution $resolution s over [expr {$high - $low}] s\
+                needs [expr {$halvings + 2}] trials, limit is $max_trials"
+    }
+
+    # Check both ends of the bracket
+    if {[Flip $trial [expr {$clock - $low}]] != 0} {
+        return -code error "input crossing with a lead of $low s was decided\
+                as after it, expected before"
+    }
+    if {[Flip $trial [expr {$clock - $high}]] != 1} {
+        return -code error "input crossing with a lead of $high s was decided\
+                as before it, expected after"
+    }
+
+    # Halve the bracket
+    while {$high - $low > $resolution} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[Flip $trial [expr {$clock - $middle}]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 package provide cotlatch::measure 1.0
