@@ -137,9 +137,9 @@ test symbol-1.2 {inputs on the left, out on the right, supplies top and bottom} 
     set wrong
 } -result {}
 
-test symbol-1.3 {symbol is a subcircuit that netlists by pin list and name} -body {
+test symbol-1.3 {symbol is a primitive that netlists by pin list and name} -body {
     set text [read_text $symbol]
-    list [regexp {(?n)^K \{type=subcircuit$} $text] \
+    list [regexp {(?n)^K \{type=primitive$} $text] \
             [regexp {(?n)^format="@name @pinlist @symname"$} $text]
 } -result {1 1}
 
@@ -151,11 +151,13 @@ test symbol-2.1 {placed instance netlists with its nets in the macro's port orde
     set pins [symbol_pins $symbol]
     set schematic [file join $folder cotlatch_wrapper.sch]
     wrapper $schematic $pins
-    set words [instance_line [netlist_schematic $schematic $folder]]
+    set output [netlist_schematic $schematic $folder]
+    set words [instance_line $output]
     set expected [lmap port [subckt_ports $netlist cotlatch] {string cat net_ $port}]
-    list [expr {[lrange $words 1 end-1] eq $expected}] [lindex $words end]
+    set empty [regexp -nocase {(?n)^\.subckt\s+cotlatch\s} [read_text $output]]
+    list [expr {[lrange $words 1 end-1] eq $expected}] [lindex $words end] $empty
 } -cleanup {
     removeDirectory symbol_netlist
-} -result {1 cotlatch}
+} -result {1 cotlatch 0}
 
 cleanupTests
