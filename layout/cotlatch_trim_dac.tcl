@@ -108,9 +108,12 @@ proc pin {name layer x y index} {
 puts "cotlatch_trim_dac: generating devices"
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 1 l 16 nf 1 guard 0 full_metal 1 topc 0 botc 0]
+# Draw the steering switches 0.3 um long. At 0.15 um each group node moved about 15 mV with the
+# loads' swing, and its track across the array recharged through the switch for longer than a
+# 1 GS/s period.
 foreach width {0.42 1 2} {
     set switch($width) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-        w $width l 0.15 nf 1 guard 0 full_metal 1 topc 1 botc 0]
+        w $width l 0.3 nf 1 guard 0 full_metal 1 topc 1 botc 0]
 }
 set inverter_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 0.15 nf 1 guard 0 full_metal 1 topc 0 botc 0]

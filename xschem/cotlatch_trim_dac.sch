@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 320 -250 0 1 {name=l10 lab=group0}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l11 lab=ibias}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=M11 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=M11 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l14 lab=outp}
 C {devices/lab_pin.sym} 480 -220 0 0 {name=l15 lab=trim0}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l16 lab=group0}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=M12 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=M12 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 680 -220 0 0 {name=l19 lab=trim0_b}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l20 lab=group0}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 320 -50 0 1 {name=l34 lab=group1}
 C {devices/lab_pin.sym} 280 -20 0 0 {name=l35 lab=ibias}
 C {devices/lab_pin.sym} 320 10 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 320 -20 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=M16 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=M16 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l38 lab=outp}
 C {devices/lab_pin.sym} 480 -20 0 0 {name=l39 lab=trim1}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l40 lab=group1}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -20 0 0 {name=M17 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -20 0 0 {name=M17 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 680 -20 0 0 {name=l43 lab=trim1_b}
 C {devices/lab_pin.sym} 720 10 0 1 {name=l44 lab=group1}
@@ -83,12 +83,12 @@ C {devices/lab_pin.sym} 320 150 0 1 {name=l58 lab=group2}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l59 lab=ibias}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 180 0 0 {name=M21 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 180 0 0 {name=M21 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 150 0 1 {name=l62 lab=outp}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l63 lab=trim2}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l64 lab=group2}
 C {devices/lab_pin.sym} 520 180 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=M22 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=M22 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l66 lab=outn}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l67 lab=trim2_b}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l68 lab=group2}
@@ -108,12 +108,12 @@ C {devices/lab_pin.sym} 320 350 0 1 {name=l82 lab=group3}
 C {devices/lab_pin.sym} 280 380 0 0 {name=l83 lab=ibias}
 C {devices/lab_pin.sym} 320 410 0 1 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 320 380 0 1 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 380 0 0 {name=M26 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 380 0 0 {name=M26 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l86 lab=outp}
 C {devices/lab_pin.sym} 480 380 0 0 {name=l87 lab=trim3}
 C {devices/lab_pin.sym} 520 410 0 1 {name=l88 lab=group3}
 C {devices/lab_pin.sym} 520 380 0 1 {name=l89 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=M27 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 380 0 0 {name=M27 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l90 lab=outn}
 C {devices/lab_pin.sym} 680 380 0 0 {name=l91 lab=trim3_b}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l92 lab=group3}
@@ -133,12 +133,12 @@ C {devices/lab_pin.sym} 320 550 0 1 {name=l106 lab=group4}
 C {devices/lab_pin.sym} 280 580 0 0 {name=l107 lab=ibias}
 C {devices/lab_pin.sym} 320 610 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 320 580 0 1 {name=l109 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 580 0 0 {name=M31 W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 580 0 0 {name=M31 W=1 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 550 0 1 {name=l110 lab=outp}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l111 lab=trim4}
 C {devices/lab_pin.sym} 520 610 0 1 {name=l112 lab=group4}
 C {devices/lab_pin.sym} 520 580 0 1 {name=l113 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 580 0 0 {name=M32 W=1 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 580 0 0 {name=M32 W=1 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l114 lab=outn}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l115 lab=trim4_b}
 C {devices/lab_pin.sym} 720 610 0 1 {name=l116 lab=group4}
@@ -158,12 +158,12 @@ C {devices/lab_pin.sym} 320 750 0 1 {name=l130 lab=group5}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l131 lab=ibias}
 C {devices/lab_pin.sym} 320 810 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 320 780 0 1 {name=l133 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 780 0 0 {name=M36 W=2 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 780 0 0 {name=M36 W=2 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l134 lab=outp}
 C {devices/lab_pin.sym} 480 780 0 0 {name=l135 lab=trim5}
 C {devices/lab_pin.sym} 520 810 0 1 {name=l136 lab=group5}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l137 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=M37 W=2 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 780 0 0 {name=M37 W=2 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l138 lab=outn}
 C {devices/lab_pin.sym} 680 780 0 0 {name=l139 lab=trim5_b}
 C {devices/lab_pin.sym} 720 810 0 1 {name=l140 lab=group5}
@@ -178,7 +178,9 @@ C {devices/lab_pin.sym} 920 790 0 1 {name=l146 lab=trim5_b}
 C {devices/lab_pin.sym} 880 820 0 0 {name=l147 lab=trim5}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l149 lab=vss}
-T {steering pair, 0.42 um up to bit 3, wider for the 30 and 61 uA groups so they stay out of the load's way} 440 -300 0 0 0.25 0.25 {}
+T {steering pair, 0.42 um up to bit 3, wider for the 30 and 61 uA groups so they stay out of the load's way.
+0.3 um long, because at 0.15 um each group node moved 15 mV with a full preamplifier swing, and its
+drawn track recharged through the switch for longer than a 1 GS/s period} 440 -300 0 0 0.25 0.25 {}
 T {complement inverter, minimum size, it only drives two small gates} 840 -300 0 0 0.25 0.25 {}
 T {half unit, two unit sinks in series, steered to outn while the inputs are shorted and to outp otherwise: the search then
 runs half a step below the held threshold, so the calibrated threshold lands within half a step of zero} 200 860 0 0 0.25 0.25 {}
@@ -192,12 +194,12 @@ C {devices/lab_pin.sym} 320 1010 0 1 {name=l164 lab=halfway}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l165 lab=ibias}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l167 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 980 0 0 {name=M42 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 980 0 0 {name=M42 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 520 950 0 1 {name=l168 lab=outp}
 C {devices/lab_pin.sym} 480 980 0 0 {name=l169 lab=short_inputs_b}
 C {devices/lab_pin.sym} 520 1010 0 1 {name=l170 lab=grouph}
 C {devices/lab_pin.sym} 520 980 0 1 {name=l171 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 980 0 0 {name=M43 W=0.42 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 980 0 0 {name=M43 W=0.42 L=0.3 nf=1}
 C {devices/lab_pin.sym} 720 950 0 1 {name=l172 lab=outn}
 C {devices/lab_pin.sym} 680 980 0 0 {name=l173 lab=short_inputs}
 C {devices/lab_pin.sym} 720 1010 0 1 {name=l174 lab=grouph}
