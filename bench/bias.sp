@@ -51,7 +51,7 @@ print preamp_ua dac_ua master_ua slave_ua converter_ua
 * compare each leg with its design current
 let error = vector(5)
 let error[0] = abs(preamp_ua/25 - 1)
-let error[1] = abs(dac_ua/25 - 1)
+let error[1] = abs(dac_ua/23.125 - 1)
 let error[2] = abs(master_ua/25 - 1)
 let error[3] = abs(slave_ua/20 - 1)
 let error[4] = abs(converter_ua/25 - 1)

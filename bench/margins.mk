@@ -20,8 +20,8 @@ recalibration-tones: all
 
 SHORT_MARGINS := build/short_margins
 
-# Calibrate at tt with 50 mV peak at 60 and 125 MHz, and decide inputs that move 0.85 and
+# Calibrate at tt with 50 mV peak at 60 and 125 MHz, and decide inputs that move 0.95 to
 # 0.8 ns before their edge at ss_cold, vcm 1.0 V
 short-margins: all
 	signoff sim bench/crossings/short_margins.toml calibrate_tone_60 calibrate_tone_125 --corner tt -j 2 --out $(SHORT_MARGINS)/tones
-	signoff sim bench/crossings/short_margins.toml decide_late_085 decide_late_080 --corner ss_cold --at vcm=1.0 -j 2 --out $(SHORT_MARGINS)/late
+	signoff sim bench/crossings/short_margins.toml decide_late_095 decide_late_090 decide_late_085 decide_late_080 --corner ss_cold --at vcm=1.0 -j 2 --out $(SHORT_MARGINS)/late

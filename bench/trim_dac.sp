@@ -7,7 +7,7 @@
 
 * supply and the bias line from the mirror
 vdd vdd 0 {vdd}
-ibias vdd ibias 25u
+ibias vdd ibias 23.125u
 
 * hold both outputs, each source reading the current its side sinks
 vholdp outp 0 {hold}

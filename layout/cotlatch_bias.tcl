@@ -77,6 +77,7 @@ proc pin {name layer x y index} {
 # Set the finger widths, those of the schematic; the pair draws each 8 um device as two fingers
 set leg_width 8
 set slave_width 6.4
+set dac_width 7.4
 set pair_width 4
 
 # Generate the devices
@@ -85,6 +86,8 @@ set leg [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $leg_width l 1 nf 1 guard 0 full_metal 1 topc 0 botc 1]
 set slave_leg [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $slave_width l 1 nf 1 guard 0 full_metal 1 topc 0 botc 1]
+set dac_leg [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $dac_width l 1 nf 1 guard 0 full_metal 1 topc 0 botc 1]
 set pair [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w $pair_width l 1 nf 6 guard 0 full_metal 1 topc 1 botc 0]
 load cotlatch_bias
@@ -118,9 +121,10 @@ set names {dummy_left preamp dac diode_left master diode_right slave converter d
 for {set k 0} {$k < 9} {incr k} {
     set x($k) [expr {$first + $k * $pitch}]
 }
-foreach k {0 1 2 3 4 5 7 8} {
+foreach k {0 1 3 4 5 7 8} {
     place $leg [lindex $names $k] $x($k) [expr {$row_bottom + $leg_width / 2.0 - 0.18}]
 }
+place $dac_leg dac $x(2) [expr {$row_bottom + $dac_width / 2.0 - 0.18}]
 place $slave_leg slave $x(6) [expr {$row_bottom + $slave_width / 2.0 - 0.18}]
 
 # Place the n-channel pair under the master leg: dummy, M1, M2, M2, M1, dummy on one
@@ -183,9 +187,11 @@ foreach k {0 8} {
 }
 
 # Take the sources, and both strips of each dummy, up to the vdd rail
-set slave_top [expr {$row_bottom + $slave_width}]
+set tops [lrepeat 9 $row_top]
+lset tops 2 [expr {$row_bottom + $dac_width}]
+lset tops 6 [expr {$row_bottom + $slave_width}]
 for {set k 0} {$k < 9} {incr k} {
-    set top [expr {$k == 6 ? $slave_top : $row_top}]
+    set top [lindex $tops $k]
     if {$k == 0 || $k == 8} {
         set strips {-1 1}
     } else {

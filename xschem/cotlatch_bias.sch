@@ -39,13 +39,15 @@ C {devices/lab_pin.sym} 820 -410 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 -380 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l11 lab=pbias}
 C {devices/lab_pin.sym} 820 -380 0 1 {name=l12 lab=vdd}
-T {legs of 25 uA, half the diode's width each, and 20 uA for the slave, which swings 0.32 V on the same loads} 200 -260 0 0 0.3 0.3 {}
+T {legs of 25 uA, half the diode's width each, and 20 uA for the slave, which swings 0.32 V on the same loads.
+The DAC's leg gives 23.1 uA, so that the trim step stays under 1.2 mV with mismatch at ss and 85 C,
+where the preamplifier's gm is lowest, while the span at ss, -40 C keeps 20 mV.} 200 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=M4 W=8 L=1 nf=1}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l15 lab=preamp}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=M5 W=8 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=M5 W=7.4 L=1 nf=1}
 C {devices/lab_pin.sym} 520 -210 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 480 -180 0 0 {name=l18 lab=pbias}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l19 lab=dac}

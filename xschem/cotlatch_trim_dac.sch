@@ -20,7 +20,7 @@ C {devices/iopin.sym} 0 -250 0 0 {name=p10 lab=outp}
 C {devices/iopin.sym} 0 -220 0 0 {name=p11 lab=outn}
 T {A set bit sinks its group from outp, which lowers outp and moves the threshold up. Every unit
 lands in one load at every code, so the common mode does not move with the code.} 200 -560 0 0 0.25 0.25 {}
-T {reference, 13 units fed by the 25 uA bias line, so a unit sinks 1.9 uA} 200 -460 0 0 0.3 0.3 {}
+T {reference, 13 units fed by the 23.1 uA bias line, so a unit sinks 1.78 uA} 200 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M1[12:0] W=1 L=16 nf=1}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 280 -380 0 0 {name=l2 lab=ibias}
