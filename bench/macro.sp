@@ -12,7 +12,7 @@
 vpattern pattern 0 pwl(0 -50m 1.2n -50m 1.25n 2.5m 3.2n 2.5m 3.25n 50m 5.2n 50m 5.25n -2.5m)
 
 .control
-save clkp clkn out vdd
+save clkp clkn out vdd xdut.xcore.qp xdut.xcore.qn
 tran 1p 8.5n 0 5p
 
 * time out to half the supply after the +2.5 mV and -2.5 mV edges
@@ -25,6 +25,18 @@ meas tran out_down when v(out)=$&half fall=1 td=6.9n
 let valid_up = (out_up - edge_up) * 1e9
 let valid_down = (out_down - edge_down) * 1e9
 let valid_ns = (valid_up + valid_down + abs(valid_up - valid_down))/2
+
+* split each valid time at the slave's outputs reaching 0.2 V of the right sign
+let slave = v(xdut.xcore.qp) - v(xdut.xcore.qn)
+meas tran slave_up when slave=0.2 rise=1 td=2.9n
+meas tran slave_down when slave=-0.2 fall=1 td=6.9n
+let core_up = (slave_up - edge_up) * 1e9
+let core_down = (slave_down - edge_down) * 1e9
+let converter_up = (out_up - slave_up) * 1e9
+let converter_down = (out_down - slave_down) * 1e9
+let core_ns = (core_up + core_down + abs(core_up - core_down))/2
+let converter_ns = (converter_up + converter_down + abs(converter_up - converter_down))/2
 print valid_up valid_down valid_ns
+print core_up converter_up core_down converter_down core_ns converter_ns
 .endc
 .end
