@@ -184,8 +184,8 @@ proc switch_half {names} {
     global series_n_x short_n_x short_p_x series_p_x
     lassign $names series_n short_n short_p series_p
     input_switch $series_n nfet_01v8 $series_n_x 12 -1 $run_strap $series_strap
-    input_switch $short_n nfet_01v8 $short_n_x 8 1 $calibrate_strap $outer_strap $series_strap
-    input_switch $short_p pfet_01v8 $short_p_x 8 -1 $run_strap $outer_strap $series_strap
+    input_switch $short_n nfet_01v8 $short_n_x 8 1 $calibrate_strap $series_strap $outer_strap
+    input_switch $short_p pfet_01v8 $short_p_x 8 -1 $run_strap $series_strap $outer_strap
     input_switch $series_p pfet_01v8 $series_p_x 12 1 $calibrate_strap $series_strap
 
     # Run the gate-node line under the switches and its trunk down to the input pair
@@ -222,8 +222,8 @@ via1 $vdd_trunk $switch_row
 via2 $vdd_trunk $switch_row
 
 # Control and pin straps
-# Each half's series strap carries its own pin and its outer strap the other pin, which the
-# short's bodies sit on: inp, inn on the left and inn, inp on the right.
+# Each half's series strap carries its own pin, which the short's bodies sit on, and its outer
+# strap the other pin: inp, inn on the left and inn, inp on the right.
 line $run_strap [expr {-$short_p_x + 2.81}] [expr {$short_p_x - 2.81}] 0.4
 line $calibrate_strap [expr {-$series_p_x - 4.13}] [expr {$series_p_x + 4.13}] 0.4
 line $series_strap [expr {-$series_p_x - 0.19}] -4.7 0.4

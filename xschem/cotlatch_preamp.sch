@@ -41,53 +41,53 @@ C {devices/lab_pin.sym} 1020 -350 0 1 {name=l15 lab=gn}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l16 lab=inn}
 T {The short opens both series gates and drives each preamplifier gate from both pins at once, half its fingers
 from inp and half from inn, so both gates sit at the pins' mean and a moving input gives no difference between them.
-The gn pair has its bodies on inp and the gp pair on inn, so each pin carries one series gate and one short pair with
-their wells, and the pins stay mirror images. A common-mode tone then gives no differential current through the
-two 50 ohm sources. With the bodies crossed, the short's node junctions couple each gate to the other pin and cancel
-part of what the open series gates couple from its own pin. Each gate sees 64 um of short gate, two thirds of the
+Each short pair has its bodies on its own gate's pin, as the series gate beside it has, so each pin carries one
+series gate and one short pair with their wells, the pins stay mirror images, and a common-mode tone gives no
+differential current through the two 50 ohm sources. Bodies on the other pin coupled each gate node to the
+opposite pin and cost 0.1 ns of input settling at ss, -40 C. Each gate sees 64 um of short gate, two thirds of the
 series gate, because smaller ones let a differential tone through while shorted and larger ones slow the gate node.} 200 -300 0 0 0.25 0.25 {}
-T {short pair on gn, bodies on inp, half the fingers from each pin} 200 -240 0 0 0.3 0.3 {}
+T {short pair on gn, bodies on inn, half the fingers from each pin} 200 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=M5 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l17 lab=gn}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l18 lab=calibrate}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l19 lab=inp}
-C {devices/lab_pin.sym} 320 -160 0 1 {name=l20 lab=inp}
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l20 lab=inn}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=M17 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l71 lab=gn}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l72 lab=calibrate}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l73 lab=inn}
-C {devices/lab_pin.sym} 420 -160 0 1 {name=l74 lab=inp}
+C {devices/lab_pin.sym} 420 -160 0 1 {name=l74 lab=inn}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 0 {name=M6 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 520 -190 0 1 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 480 -160 0 0 {name=l22 lab=run}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l23 lab=gn}
-C {devices/lab_pin.sym} 520 -160 0 1 {name=l24 lab=inp}
+C {devices/lab_pin.sym} 520 -160 0 1 {name=l24 lab=inn}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=M18 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 620 -190 0 1 {name=l75 lab=inn}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l76 lab=run}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l77 lab=gn}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l78 lab=inp}
-T {short pair on gp, bodies on inn, the mirror image} 700 -240 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l78 lab=inn}
+T {short pair on gp, bodies on inp, the mirror image} 700 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=M7 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l25 lab=gp}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l26 lab=calibrate}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l27 lab=inn}
-C {devices/lab_pin.sym} 820 -160 0 1 {name=l28 lab=inn}
+C {devices/lab_pin.sym} 820 -160 0 1 {name=l28 lab=inp}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -160 0 0 {name=M19 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 920 -190 0 1 {name=l79 lab=gp}
 C {devices/lab_pin.sym} 880 -160 0 0 {name=l80 lab=calibrate}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l81 lab=inp}
-C {devices/lab_pin.sym} 920 -160 0 1 {name=l82 lab=inn}
+C {devices/lab_pin.sym} 920 -160 0 1 {name=l82 lab=inp}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -160 0 0 {name=M8 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 1020 -190 0 1 {name=l29 lab=inn}
 C {devices/lab_pin.sym} 980 -160 0 0 {name=l30 lab=run}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l31 lab=gp}
-C {devices/lab_pin.sym} 1020 -160 0 1 {name=l32 lab=inn}
+C {devices/lab_pin.sym} 1020 -160 0 1 {name=l32 lab=inp}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=M20 W=32 L=0.15 nf=4}
 C {devices/lab_pin.sym} 1120 -190 0 1 {name=l83 lab=inp}
 C {devices/lab_pin.sym} 1080 -160 0 0 {name=l84 lab=run}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l85 lab=gp}
-C {devices/lab_pin.sym} 1120 -160 0 1 {name=l86 lab=inn}
+C {devices/lab_pin.sym} 1120 -160 0 1 {name=l86 lab=inp}
 T {control inverters, sized for the series gates of 96 um on each output} 1200 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -410 0 0 {name=M9 W=4 L=0.15 nf=2}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l33 lab=vdd}
