@@ -6,14 +6,16 @@
 .include fixture/macro.sp
 .include fixture/code.sp
 
-* -50 mV, +2.5 mV, +50 mV, -2.5 mV on the first four sampling edges, at code 100000
+* -50 mV, +2.5 mV, +50 mV, -2.5 mV, +200 mV and -200 mV on the first six sampling edges, at
+* code 100000
 * Each level starts 0.2 ns after the edge before it; 2.5 mV clears the untrimmed nominal
 * threshold at this code.
-vpattern pattern 0 pwl(0 -50m 1.2n -50m 1.25n 2.5m 3.2n 2.5m 3.25n 50m 5.2n 50m 5.25n -2.5m)
+vpattern pattern 0 pwl(0 -50m 1.2n -50m 1.25n 2.5m 3.2n 2.5m 3.25n 50m 5.2n 50m 5.25n -2.5m
++ 7.2n -2.5m 7.25n 200m 9.2n 200m 9.25n -200m)
 
 .control
 save clkp clkn out vdd xdut.xcore.qp xdut.xcore.qn
-tran 1p 8.5n 0 5p
+tran 1p 12.5n 0 5p
 
 * time out to half the supply after the +2.5 mV and -2.5 mV edges
 meas tran supply find v(vdd) at=1n
@@ -37,6 +39,18 @@ let converter_down = (out_down - slave_down) * 1e9
 let core_ns = (core_up + core_down + abs(core_up - core_down))/2
 let converter_ns = (converter_up + converter_down + abs(converter_up - converter_down))/2
 print valid_up valid_down valid_ns
+
+* time out leaving its rail after the 200 mV edges, the earliest change that the logic sees
+meas tran edge_large_up when v(clkp)=v(clkn) rise=5
+meas tran edge_large_down when v(clkp)=v(clkn) rise=6
+let low_band = 0.1*supply
+let high_band = 0.9*supply
+meas tran leave_low when v(out)=$&low_band rise=1 td=8.9n
+meas tran leave_high when v(out)=$&high_band fall=1 td=10.9n
+let change_up = (leave_low - edge_large_up) * 1e9
+let change_down = (leave_high - edge_large_down) * 1e9
+let earliest_change_ns = (change_up + change_down - abs(change_up - change_down))/2
+print change_up change_down earliest_change_ns
 print core_up converter_up core_down converter_down core_ns converter_ns
 .endc
 .end

@@ -17,10 +17,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs -no_clocks]
 set_load 0.005 [all_outputs]
 
 # Comparator decision
-# The comparator output is valid from 0.5 ns before each clk edge, and at
-# ff_hot a large input can change it 0.65 ns after the edge.
+# The comparator output is valid from 0.5 ns before each clk edge. Its next
+# sampling edge comes 0.5 ns after the clk edge, and a 200 mV input moves the
+# output off its rail 0.26 ns after that at ff_hot, the earliest of every corner.
 set_input_delay -clock clk -max 3.5 [get_ports decision]
-set_input_delay -clock clk -min 0.6 [get_ports decision]
+set_input_delay -clock clk -min 0.7 [get_ports decision]
 
 # Reset, enable and recalibrate from logic on the same clock
 set_input_delay -clock clk -max 2.0 [get_ports {rst_n enable recalibrate}]
