@@ -60,6 +60,20 @@ proc ::cotlatch::measure::TrialLimit {max_trials} {
     }
 }
 
+# Refuse a bracket whose halvings to the resolution need more than max_trials
+proc ::cotlatch::measure::TrialsNeeded {low high resolution max_trials unit} {
+    set halvings 0
+    set width [expr {$high - $low}]
+    while {$width > $resolution} {
+        set width [expr {$width / 2.0}]
+        incr halvings
+    }
+    if {$halvings + 2 > $max_trials} {
+        return -code error "resolution $resolution $unit over [expr {$high - $low}] $unit\
+                needs [expr {$halvings + 2}] trials, limit is $max_trials"
+    }
+}
+
 proc ::cotlatch::measure::Decide {trial input} {
     set answer [uplevel #0 [linsert $trial end $input]]
     if {$answer ne "0" && $answer ne "1"} {
@@ -78,16 +92,7 @@ proc ::cotlatch::measure::bisect {trial low high resolution {max_trials 14}} {
     TrialLimit $max_trials
 
     # Count halvings before any trial
-    set halvings 0
-    set width [expr {$high - $low}]
-    while {$width > $resolution} {
-        set width [expr {$width / 2.0}]
-        incr halvings
-    }
-    if {$halvings + 2 > $max_trials} {
-        return -code error "resolution $resolution V over [expr {$high - $low}] V\
-                needs [expr {$halvings + 2}] trials, limit is $max_trials"
-    }
+    TrialsNeeded $low $high $resolution $max_trials V
 
     # Check both ends of the bracket
     if {[Decide $trial $low] != 0} {
@@ -578,16 +583,7 @@ proc ::cotlatch::measure::aperture {trial clock low high resolution {max_trials 
     TrialLimit $max_trials
 
     # Count halvings before any trial
-    set halvings 0
-    set width [expr {$high - $low}]
-    while {$width > $resolution} {
-        set width [expr {$width / 2.0}]
-        incr halvings
-    }
-    if {$halvings + 2 > $max_trials} {
-        return -code error "resolution $resolution s over [expr {$high - $low}] s\
-                needs [expr {$halvings + 2}] trials, limit is $max_trials"
-    }
+    TrialsNeeded $low $high $resolution $max_trials s
 
     # Check both ends of the bracket
     if {[Flip $trial [expr {$clock - $low}]] != 0} {
