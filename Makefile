@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 # The core reads the drawn blocks that it places
 build/layout/cotlatch_core.gds: build/layout/cotlatch_preamp.gds build/layout/cotlatch_latch.gds \
     layout/draw.tcl
-build/layout/cotlatch_converter.gds: layout/draw.tcl
+build/layout/cotlatch_converter.gds build/layout/cotlatch_bias.gds build/layout/cotlatch_trim_dac.gds: layout/draw.tcl
 build/layout/cotlatch.gds: build/layout/cotlatch_core.gds build/layout/cotlatch_trim_dac.gds \
     build/layout/cotlatch_bias.gds build/layout/cotlatch_converter.gds layout/draw.tcl
 

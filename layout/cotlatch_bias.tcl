@@ -3,42 +3,8 @@
 load cotlatch_bias -silent
 box 0 0 0 0
 
-# Paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Place a generated device with its origin at x y
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell 0 child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# Drop a via from metal1 to metal2
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Drop a via from metal2 to metal3
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Run a horizontal metal2 line, 0.4 um wide
-proc bus {y x1 x2} {
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-# Run a vertical metal3 trunk, 0.4 um wide
-proc trunk {x y1 y2} {
-    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
+# Read the drawing procedures
+source [file join [file dirname [info script]] draw.tcl]
 
 # Draw a horizontal tap strip, p+ in the substrate or n+ in the n-well
 proc tapstrip {type x1 x2 y} {
@@ -164,7 +130,7 @@ foreach i {2 4} {
 # Take iref out to the right edge
 set iref_y [expr {($pair_bottom + $pair_top) / 2.0}]
 via1 $s(6) $iref_y
-bus $iref_y $s(6) $width
+hline m2 $iref_y $s(6) $width
 
 # Run the M2 drain up to the p-channel gate bar
 via1 $s(3) $iref_y
@@ -207,9 +173,9 @@ for {set k 0} {$k < 9} {incr k} {
 set preamp_y [expr {$row_top - 1.0}]
 set dac_y [expr {$row_bottom + 1.0}]
 via1 [expr {$x(1) + $strip}] $preamp_y
-bus $preamp_y 0 [expr {$x(1) + $strip}]
+hline m2 $preamp_y 0 [expr {$x(1) + $strip}]
 via1 [expr {$x(2) + $strip}] $dac_y
-bus $dac_y 0 [expr {$x(2) + $strip}]
+hline m2 $dac_y 0 [expr {$x(2) + $strip}]
 
 # Take master, slave and converter straight up to the top edge on metal3
 set exit_y [expr {$row_bottom + 1.0}]
@@ -217,7 +183,7 @@ foreach k {4 6 7} {
     set drain [expr {$x($k) + $strip}]
     via1 $drain $exit_y
     via2 $drain $exit_y
-    trunk $drain [expr {$exit_y - 0.2}] $height
+    vline m3 $drain [expr {$exit_y - 0.2}] $height
 }
 
 puts "cotlatch_bias: labelling ports"

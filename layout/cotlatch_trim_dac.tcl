@@ -6,26 +6,12 @@ cellname create cotlatch_trim_dac
 load cotlatch_trim_dac -silent
 box 0 0 0 0
 
+# Read the drawing procedures
+source [file join [file dirname [info script]] draw.tcl]
+
 # Round a coordinate to the 5 nm grid
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
-}
-
-# Paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    set a [grid [expr {min($x1, $x2)}]]
-    set b [grid [expr {min($y1, $y2)}]]
-    set c [grid [expr {max($x1, $x2)}]]
-    set d [grid [expr {max($y1, $y2)}]]
-    box ${a}um ${b}um ${c}um ${d}um
-    paint $layer
-}
-
-# Place a generated device with its origin at x y
-proc place {cell name x y {orientation 0}} {
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
 }
 
 # Drop a via from metal1 to metal2; h or v names the direction each metal runs
@@ -41,13 +27,6 @@ proc via1 {x y {lower h} {upper h}} {
     } else {
         rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
-}
-
-# Drop a via from metal2 to metal3
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # Contact a poly gate and bring it up to metal1

@@ -100,10 +100,10 @@ proc strap {y x0 x1 width gaps} {
     hline m4 $y $start $x1 $width
 }
 
-# Place a drawn block with its origin at x y
-proc place {cell name x y} {
+# Place a drawn block or a generated device with its origin at x y
+proc place {cell name x y {orientation 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [internal $x]i [internal $y]i
+    getcell $cell $orientation child 0 0 parent [internal $x]i [internal $y]i
     identify $name
     select clear
 }
