@@ -5,7 +5,7 @@ MODEL_CORNERS := tt ss_cold ff_hot
 
 # Offset spread before trim: the rms of the 24 offsets before trim of the
 # sign-off run's calibrate bench (8 mismatch samples at each corner)
-OFFSET_SIGMA_MV := 2.49
+OFFSET_SIGMA_MV := 3.36
 
 .PHONY: model-runs
 model-runs: $(MODEL_CORNERS:%=build/model_runs/%/spread.log) $(MODEL_CORNERS:%=build/model_runs/%/errors.log) \
