@@ -65,9 +65,10 @@ while the clock is high and holds the decision while the master tracks the next 
 ======================================================= ==========================================
 timing                                                  value
 ======================================================= ==========================================
-sample rate                                             500 MS/s (1 GS/s stretch target, missed at ss_cold)
+sample rate                                             500 MS/s (1 GS/s stretch target, met)
 input settled before the sampling edge                  0.85 ns
-``out`` valid after the sampling edge, 1 mV overdrive   0.552 ns at most, until the next edge
+aperture delay, decided input before the clock crossing 156 to 268 ps (ff_hot to ss_cold)
+``out`` valid after the sampling edge, 1 mV overdrive   0.534 ns at most, until the next edge
 ``out`` crossing half the supply, 1 mV overdrive        0.43 to 0.53 ns (model bench, all corners)
 ``clk`` rising after a sampling edge                    1.5 ns, on every second edge
 ``trim``, ``short_inputs``, ``done`` settled after clk  2.0 ns at most (the flow's output budget)
@@ -76,16 +77,33 @@ input settled before the sampling edge                  0.85 ns
 A code set on a ``clk`` edge is sampled by the comparator 0.5 ns and 2.5 ns later. The
 ``decision`` flip-flop takes ``out`` on the next ``clk`` edge, when it holds the decision of the
 2.5 ns sample, so the trim DAC and the kit buffers have 0.5 ns after the logic's 2.0 ns output
-budget. ``out`` changes as soon as 0.65 ns after a ``clk`` edge at ff_hot, which sets the 0.6 ns
-minimum input delay of ``decision`` in the flow's constraints.
+budget. A 200 mV input moves ``out`` off its rail 0.26 ns after its sampling edge at ff_hot, the
+earliest of every corner and crossing, so ``out`` changes no sooner than 0.76 ns after a ``clk``
+edge. The flow's constraints give ``decision`` a minimum input delay of 0.7 ns, and the own row
+``out_earliest_change`` holds the 0.2 ns after the sampling edge that this rests on.
+
+The comparator decides on the input as it was some time before the clock's crossing, because
+the input reaches the master through 50 ohm into the pin, the series switch into the
+preamplifier's gate node and the preamplifier's loads. The ``aperture`` bench bisects the
+crossing time of a slow differential ramp (10 and 25 mV/ns, rising and falling) for the flip of
+the decision, and gives that lead over the clock crossing at the pins:
+
+============ ======== ======== ========
+corner       tt       ss_cold  ff_hot
+============ ======== ======== ========
+aperture     185 ps   268 ps   156 ps
+============ ======== ======== ========
+
+The two slopes agree within 0.9 ps. A steep input flips sooner: at 200 mV/ns the bench gives
+177, 252 and 150 ps. The figures come from the CI run named under "Performance".
 
 Calibration
 -----------
 
 Release ``rst_n``, then raise ``enable``. On the first ``clk`` edge that sees ``enable`` high,
 the logic asserts ``short_inputs`` and sets the code to 100000. While ``short_inputs`` is high,
-both series switches of the input are open and both preamplifier gates follow ``inp``, so a
-signal at the pins does not disturb the search. After two cycles of settling the logic tries
+both series switches of the input are open and both preamplifier gates are driven from both pins
+at once, so they sit at the pins' mean and a signal at the pins does not disturb the search. After two cycles of settling the logic tries
 each bit from the MSB down. It sets the bit, lets one decision pass, takes five decisions and
 keeps the bit when three or more are 1. A set bit moves the threshold up. The last bit is
 settled on the edge that releases the short, and ``done`` rises one cycle later:
@@ -163,25 +181,27 @@ A rising ``enable`` during a recalibration starts the full search from 100000. A
 calibration too, and on the edge that raises ``done``), and while it is held high after its
 first edge.
 
-While the inputs are shorted, the open series switch of ``inn`` still couples its pin onto the
-preamplifier's ``inn``-side gate, and that coupling grows with frequency. A recalibration, like
+While the inputs are shorted, each open series switch still couples its pin onto its own
+preamplifier gate, and that coupling grows with frequency. A recalibration, like
 the start-up search, therefore needs quiet or slow pins. The ``recalibrate_tone`` bench runs a 20 MHz tone of 50 mV peak on each
 pin through a recalibration at every corner, and ``make recalibration-tones`` repeats the
 recalibration at tt with 50 mV peak at 20, 60 and 125 MHz, on the extracted macro with the
-logic (one run outside CI, 23 December 2026, each tone starting at one phase, with the drift of
-the ``recalibrate`` bench):
+logic. ``make short-margins`` does the same for a full calibration from reset with +10 mV at the
+pins. Both are runs outside CI on commit a5bad8b, 23 December 2026, each tone starting at one
+phase, the recalibration with the drift of the ``recalibrate`` bench:
 
-============= ========== ===== ================
-tone          held code  steps offset after, mV
-============= ========== ===== ================
-none          35         4     0.066
-20 MHz        35         4     0.066
-60 MHz        35         4     0.066
-125 MHz       34         3     0.785
-============= ========== ===== ================
+============= ========== ===== ================ ================= =====================
+tone          held code  steps offset after, mV calibration, code calibration offset, mV
+============= ========== ===== ================ ================= =====================
+none          35         4     0.176
+20 MHz        35         4     0.176            31                0.207
+60 MHz        35         4     0.176            31                0.207
+125 MHz       34         3     0.965            31                0.207
+============= ========== ===== ================ ================= =====================
 
-At ss_cold the 20 MHz tone also held one code lower than the quiet run, with 0.848 mV of offset
-(``recalibrate_tone`` in the CI run named under "Performance"). Keep any differential signal at the
+At ss_cold the 20 MHz tone held one code lower than the quiet run in the recalibration, with
+0.996 mV of offset, and one code higher than the ``function`` bench's quiet calibration, with 0.512 mV (``recalibrate_tone``
+and ``calibrate_tone`` in the CI run named under "Performance"). Keep any differential signal at the
 pins to 50 mV peak at 60 MHz or below while ``short_inputs`` is high, for a calibration and a
 recalibration alike. Within that, the held code moved by one step at most. Larger or faster
 signals were not measured, and other phases of the tones were not tried.
@@ -218,47 +238,53 @@ detectors must not be. The ``clk`` input net itself (16 fF) is charged by whatev
 Performance
 -----------
 
-Each figure below comes from the CI run of 23 December 2026 on commit ae0556c (``.ci/run`` in a
-fresh clone, whose ``make test`` runs ``signoff run`` on each configuration), which gave the
-same figures as the earlier CI run on commit 9a2eac8 in every row that both hold, at the three
+Each figure below comes from the CI run of 23 December 2026 on commit a5bad8b (``.ci/run`` in a
+fresh clone, whose ``make test`` runs ``signoff run`` on each configuration), at the three
 corners of the specification: tt (1.8 V, 27 C, vcm 1.1 V), ss_cold (ss, 1.71 V, -40 C, high
 resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors). Where a
-bench runs at vcm 1.0 and 1.2 V, the worse of the two is given. The source column says what was
-simulated. "Extracted macro" means the flat extraction of the drawn macro, with every block and
-every wire between them, with the logic through d_cosim with Icarus where the bench has it. The
-kit's buffers and flip-flop that the benches put around the macro are the kit's SPICE netlists,
-which is why ``signoff`` reports these rows as met "on the schematic".
+bench runs at vcm 1.0 and 1.2 V, the worse of the two is given; the tone benches run around
+1.1 V at every corner. The source column says what was simulated. "Extracted macro" means the
+flat extraction of the drawn macro, with every block and every wire between them, with the
+logic through d_cosim with Icarus where the bench has it. The kit's buffers and flip-flop that
+the benches put around the macro are the kit's SPICE netlists, which is why ``signoff`` reports
+these rows as met "on the schematic".
 
-================================================== ========================= ===== ======= ====== ============================ ===================
+================================================== ========================= ===== ======= ====== ============================ ====================
 figure                                             limit                     tt    ss_cold ff_hot source                       bench
-================================================== ========================= ===== ======= ====== ============================ ===================
+================================================== ========================= ===== ======= ====== ============================ ====================
 function errors after calibration                  at most 0                 0     0       0      extracted macro              ``function``
 calibration cycles, enable to done                 at most 64                46    46      46     extracted macro              ``function``
-power deciding at 500 MS/s, mW                     at most 5                 3.52                 extracted macro              ``function``
+power deciding at 500 MS/s, mW                     at most 5                 3.48                 extracted macro              ``function``
 decision errors, threshold +-1 mV                  at most 0                 0     0       0      extracted macro              ``decide``
-latest valid time after the edge, ns               at most 1                 0.501 0.552   0.492  extracted macro              ``decide``
+latest valid time after the edge, ns               at most 1                 0.482 0.534   0.480  extracted macro              ``decide``
 decision errors, input moving 1 ns before the edge at most 0, own row        0     0       0      extracted macro              ``decide_settling``
-decision errors at 1 GS/s                          at most 0, stretch        0     9       0      extracted macro              ``decide_fast``
-trim span below the centre, mV                     at least 20               26.64 23.83   29.46  extracted macro              ``trim``
-trim span above the centre, mV                     at least 20               26.65 23.84   29.47  extracted macro              ``trim``
+decision errors at 1 GS/s                          at most 0, stretch        0     0       0      extracted macro              ``decide_fast``
+decision errors, 100 mV common-mode tone           at most 0, own row        0     0       0      extracted macro              ``decide_tone``
+tone disturbance at the pins, mV                   at most 0.2, own row      0.040 0.069   0.026  extracted macro              ``decide_tone``
+trim span below the centre, mV                     at least 20               24.70 22.11   27.31  extracted macro              ``trim``
+trim span above the centre, mV                     at least 20               24.71 22.11   27.33  extracted macro              ``trim``
 trim monotonic                                     at least 1                1     1       1      extracted macro              ``trim``
-largest trim step, nominal, mV                     at most 1.2               0.904 0.812   1.004  extracted macro              ``trim``
-largest trim step, worst of 8 samples, mV          at most 1.2, own row      0.920 0.886   0.987  extracted macro              ``trim``
-input-referred noise, mV rms (estimate)            at most 0.8               0.200 0.170   0.241  extracted macro              ``noise``
-offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.434 0.371   0.449  extracted macro              ``calibrate``
-offset before trim, largest of 8 samples, mV       printed                   5.16  4.76    5.77   extracted macro              ``calibrate``
-offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.223 0.238   0.223  extracted macro              ``calibrate_tone``
+largest trim step, nominal, mV                     at most 1.2               0.837 0.751   0.928  extracted macro              ``trim``
+largest trim step, worst of 8 samples, mV          at most 1.2, own row      0.873 0.812   0.945  extracted macro              ``trim``
+input-referred noise, mV rms (estimate)            at most 0.8               0.201 0.171   0.243  extracted macro              ``noise``
+offset after calibration, worst of 8 samples, mV   at most 1.5 (0.7 stretch) 0.441 0.293   0.441  extracted macro              ``calibrate``
+offset before trim, largest of 8 samples, mV       printed                   4.71  4.37    5.08   extracted macro              ``calibrate``
+offset after calibration with a 20 MHz tone, mV    at most 1.5, own row      0.207 0.512   0.270  extracted macro              ``calibrate_tone``
 recalibration cycles, four steps up                at most 40, own row       40    40      40     extracted macro              ``recalibrate``
-offset after recalibration, mV                     at most 1.5, own row      0.066 0.051   0.168  extracted macro              ``recalibrate``
-offset after recalibration with a 20 MHz tone, mV  at most 1.5, own row      0.066 0.848   0.168  extracted macro              ``recalibrate_tone``
-model decision time error at 1 mV, %               at most 20                0.96  1.02    1.38   model, extracted macro       ``model``
-macro decision, 2.5 mV at code 100000, ns          at most 1, own row        0.435 0.491   0.422  extracted macro              ``macro``
-core decision to 0.2 V at the slave, ps            at most 600, own row      252   226     301    extracted core               ``core``
+offset after recalibration, mV                     at most 1.5, own row      0.176 0.285   0.152  extracted macro              ``recalibrate``
+offset after recalibration with a 20 MHz tone, mV  at most 1.5, own row      0.176 0.996   0.152  extracted macro              ``recalibrate_tone``
+model decision time error at 1 mV, %               at most 20                1.11  0.89    2.02   model, extracted macro       ``model``
+aperture delay, ps                                 printed, own row          185   268     156    extracted macro              ``aperture``
+macro decision, 2.5 mV at code 100000, ns          at most 1, own row        0.411 0.460   0.386  extracted macro              ``macro``
+earliest change of out after 200 mV, ns            at least 0.2, own row     0.300 0.321   0.259  extracted macro              ``macro``
+inp and inn capacitance, fF                        at most 744, own row      612   602     611    extracted macro              ``pins``
+inp and inn capacitance difference, fF             at most 5, own row        0.13  0.13    0.08   extracted macro              ``pins``
+core decision to 0.2 V at the slave, ps            at most 600, own row      251   224     300    extracted core               ``core``
 preamplifier gain, cell alone                      at least 3.3, own row     5.07  5.88    4.31   extracted preamplifier       ``preamp``
 latch regeneration time constant, ps               at most 70, own row       51.0  44.0    59.9   extracted latch              ``latch``
-trim DAC step error, worst of 8 samples, units     at most 0.5, own row      0.168 0.249   0.130  extracted trim DAC           ``trim_dac``
-bias leg current error, worst leg, %               at most 10, own row       4.32  7.50    2.07   extracted bias mirror        ``bias``
-converter delay from a CML step, ns                at most 0.4, own row      0.300 0.346   0.262  extracted converter          ``converter``
+trim DAC step error, worst of 8 samples, units     at most 0.5, own row      0.144 0.159   0.133  extracted trim DAC           ``trim_dac``
+bias leg current error, worst leg, %               at most 10, own row       3.88  7.09    1.60   extracted bias mirror        ``bias``
+converter delay from a CML step, ns                at most 0.4, own row      0.258 0.301   0.239  extracted converter          ``converter``
 logic bench failures                               at most 0                 0                    RTL and model                ``logic``
 unknown logic outputs after reset                  at most 0                 0                    RTL                          ``logic``
 routing violations                                 at most 0                 0                    stock flow                   ``flow``
@@ -266,13 +292,19 @@ setup slack, slow and fast, ns                     at least 0                0.1
 hold slack, slow and fast, ns                      at least 0                0.196                stock flow                   ``flow``
 logic power holding the code, fast Liberty, uW     printed, 50 aimed at      61.5                 gate-level activity          ``flow``
 logic power calibrating, fast Liberty, uW          printed                   774                  gate-level activity          ``flow``
-================================================== ========================= ===== ======= ====== ============================ ===================
+================================================== ========================= ===== ======= ====== ============================ ====================
 
-The 1 GS/s pattern, a stretch target that gates nothing, gave 9 errors at ss_cold with vcm 1.0 V
-on the extracted macro. On the extracted core with schematic blocks it had given none. The
-record of that run shows wrong decisions, not late ones: after each failing 1 mV test, ``out``
-stays at the rail of the 50 mV decision before it through the whole period. The cause is not
-found yet, and the row stands in ``signoff/pending``.
+The 1 GS/s pattern, a stretch target that gates nothing, decides without error at every corner
+and both common modes, with its latest valid time 0.584 ns at ss_cold, vcm 1.0 V. On the drawn
+macro of commit a69f430 it gave 9 wrong decisions there, each a 1 mV test after 50 mV of the
+other sign. The trim DAC's steering switches caused them (see the design failure notes).
+
+The tone rows run the decide pattern while both 50 ohm sources carry a common-mode tone of
+100 mV peak at 241 MHz. The disturbance is the difference at the pins, pins minus sources, of
+that run against the same run without the tone, over the 0.3 ns before each sampling edge.
+Between the edges the pins still settle from the bench's own 50 mV steps, and the tone's common
+mode modulates that settling through the series switches. By calculation, a pin imbalance of
+5 fF would give about 0.04 mV.
 
 The logic's and the flow's figures come from one run each, which no transistor corner bears
 on. The flow's slacks are the worst of its slow and fast Liberty corners.
@@ -282,6 +314,33 @@ the output noise of the preamplifier and the master in track, loaded by the slav
 ``.noise`` and refers it to the input by the low-frequency gain. Devices are noiseless in
 ngspice's transient, so the calibrated offsets above have no noise in their votes. The model's
 long calibration run below has it.
+
+Valid time and trim step at every corner and crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latest valid time is that of the ``decide`` bench (1 mV after 50 mV, to 90 % of the supply),
+the worse of vcm 1.0 and 1.2 V. The ``macro`` bench splits a decision of 2.5 mV into the core's
+part, from the sampling edge to the slave's outputs at 0.2 V, and the converter's, from there to
+``out`` at half the supply. The trim step is the largest under mismatch, 8 samples at each
+common mode. The CI corners come from the CI run named above, the crossings from ``make
+crossings`` on commit d02e1ba and one run of the ``macro`` bench at the crossings on the same
+design (see "Crossing corners"):
+
+=================== ============== ========= ============== ===============
+corner              valid time, ns core, ns  converter, ns  trim step, mV
+=================== ============== ========= ============== ===============
+tt                  0.482          0.227     0.185          0.873
+ss_cold             0.534          0.211     0.249          0.812
+ff_hot              0.480          0.263     0.152          0.945
+ss_hot              0.554          0.254     0.226          0.995
+ff_hot_low_supply   0.496          0.276     0.152          0.981
+ff_rc_high          0.438          0.193     0.182          0.887
+ss_rc_low           0.544          0.276     0.186          0.911
+=================== ============== ========= ============== ===============
+
+The 0.45 ns aimed at for a copy in a bank is met only at ``ff_rc_high``. Redrawing the converter
+without more current took 17 to 38 ps off every corner; the rest needs current in the core or the
+converter, and the aim stays open in ``signoff/pending``.
 
 Offset before and after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -294,39 +353,49 @@ Magnitudes in mV, extracted macro:
 ====== ========= ======== ============== ============= ============= ============
 sample tt before tt after ss_cold before ss_cold after ff_hot before ff_hot after
 ====== ========= ======== ============== ============= ============= ============
-1      1.65      0.410    1.66           0.223         1.73          0.449
-2      2.57      0.434    2.59           0.160         2.41          0.098
-3      1.47      0.168    1.36           0.152         1.48          0.043
-4      1.99      0.121    2.30           0.363         1.47          0.098
-5      5.16      0.395    4.76           0.371         5.77          0.262
-6      2.01      0.184    1.84           0.184         2.41          0.043
-7      0.46      0.059    0.48           0.098         0.33          0.137
-8      1.61      0.356    1.74           0.207         1.45          0.074
+1      3.01      0.340    3.18           0.035         2.65          0.316
+2      1.55      0.332    1.33           0.293         1.92          0.129
+3      1.66      0.441    1.05           0.137         2.74          0.441
+4      4.20      0.348    4.02           0.191         4.38          0.348
+5      4.23      0.082    3.94           0.144         4.67          0.144
+6      3.93      0.301    3.69           0.215         4.21          0.434
+7      0.63      0.231    0.20           0.168         1.46          0.160
+8      4.71      0.285    4.37           0.262         5.08          0.324
 ====== ========= ======== ============== ============= ============= ============
 
 The samples draw their mismatch in the order of the extracted netlist's devices, so the same
-seed gives other offsets on the macro than it gave on the earlier extracted core.
+seed gives other offsets whenever a redrawn block renumbers them.
 
 Input settling
 ~~~~~~~~~~~~~~
 
-An input must have moved to its new value 0.85 ns before the sampling edge. With the input
-moving 0.85 ns before each edge, the ``decide_settling`` bench gave 0 errors at ss_cold with
-vcm 1.0 V, the slowest case, and 12 errors with 0.8 ns. At tt and ff_hot 0.7 ns still gave
-0 errors. These are single runs of that bench with its advance changed, on the extracted core
-of commit 6eeff7f with schematic blocks around it; they were not repeated on the macro.
-The CI run holds the case at 1 ns, half a period at 500 MS/s, at every corner and both
-common modes.
+An input must have moved to its new value 0.85 ns before the sampling edge. ``make
+short-margins`` runs the ``decide`` pattern at ss_cold with vcm 1.0 V, the slowest case, with
+each input moving 0.95, 0.9, 0.85 and 0.8 ns before its edge. On the extracted macro it gave
+0 errors down to 0.85 ns (latest valid 0.606 ns there) and 12 errors at 0.8 ns (one run outside
+CI, 23 December 2026, on commit a5bad8b). The CI run holds the case at 1 ns, half a period at
+500 MS/s, at every corner and both common modes.
 
 Power
 ~~~~~
 
-The macro draws 3.52 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
+The macro draws 3.48 mW at tt while deciding at 500 MS/s (``function`` bench, reference current
 included). The calibration logic adds 0.0615 mW at most while it holds the code, and 0.825 mW
 at most while it searches or recalibrates, from the switching activity of each state on the
-routed netlist (see "Clock gate"). In normal operation that is 3.58 mW together, and 4.35 mW at
-most during a calibration, against the 5 mW of the specification, whose power row covers the
-macro alone.
+routed netlist (see "Clock gate"). Against the 5 mW of the specification, whose power row
+covers the macro alone:
+
+================================ ========
+state                            total
+================================ ========
+deciding, logic holding the code 3.54 mW
+calibrating or recalibrating     4.30 mW
+================================ ========
+
+The converter draws 152 uA with ``out`` low and 320 uA with ``out`` high at tt, its 25 uA bias
+line included (the ``converter`` bench's static states, in a run of that bench while it was
+redrawn). The drawn converter has one output inverter behind its differential stage; its
+first stage swings to within 0.05 V of each rail at every corner.
 
 Real-number model
 -----------------
@@ -381,9 +450,9 @@ measured on the transistors between 1 and 2 mV, beside the fitted one.
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
 corner  tau, ps tau 1-2 mV, ps fixed delay, ps swing, mV offset, mV short shift, mV noise, mV 1 mV transistors, ps 1 mV model, ps error, %
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
-tt      26.6    31.0           381 / 401       11.5      0.203      -0.420          0.198     450 / 468            446 / 466      0.96
-ss_cold 22.9    27.8           419 / 471       8.1       0.165      -0.388          0.170     472 / 521            467 / 519      1.02
-ff_hot  32.7    36.8           350 / 348       14.7      0.237      -0.454          0.237     444 / 435            438 / 435      1.38
+tt      26.8    30.9           362 / 355       11.5      0.182      -0.389          0.200     429 / 425            428 / 421      1.11
+ss_cold 22.8    27.2           427 / 375       8.2       0.149      -0.360          0.171     478 / 427            476 / 423      0.89
+ff_hot  32.8    36.9           310 / 333       14.7      0.212      -0.421          0.239     395 / 429            398 / 421      2.02
 ======= ======= ============== =============== ========= ========== =============== ========= ==================== ============== ========
 
 The fitted tau is a slope of the whole macro's decision time against the log of its input,
@@ -394,19 +463,19 @@ Long model runs
 ~~~~~~~~~~~~~~~
 
 ``make model-runs`` runs three records on the model at each corner, too long for CI, with the
-corner file above. The figures below come from that target on commit f18dfda (13 s of wall
+corner file above. The figures below come from that target on commit 286f1a9 (9 s of wall
 time with three jobs).
 
-The first calibrates 1000 offsets drawn from a normal distribution of 2.49 mV rms, the rms of
+The first calibrates 1000 offsets drawn from a normal distribution of 3.36 mV rms, the rms of
 the 24 offsets before trim of the CI run, with the model's noise in every vote. The
 residual is the noiseless threshold at the held code:
 
 ======= ========= ========== ================= ========================== ================
 corner  mean, mV  sigma, mV  median size, mV   99th percentile size, mV   worst size, mV
 ======= ========= ========== ================= ========================== ================
-tt      -0.005    0.267      0.209             0.560                      0.719
-ss_cold -0.005    0.244      0.200             0.498                      0.595
-ff_hot  0.002     0.296      0.233             0.637                      0.791
+tt      -0.013    0.251      0.199             0.540                      0.638
+ss_cold -0.013    0.231      0.186             0.494                      0.652
+ff_hot  0.000     0.284      0.228             0.627                      0.752
 ======= ========= ========== ================= ========================== ================
 
 No residual came near the 1.5 mV limit.
@@ -422,15 +491,15 @@ corner  step, mV mean, mV  sigma, mV  median    99th       worst      codes one 
                                       size, mV  percentile size, mV   step off   cycles
                                                 size, mV
 ======= ======== ========= ========== ========= ========== ========== ========== ==========
-tt      0.860    0.004     0.271      0.218     0.571      0.653      104        46
-ss_cold 0.792    0.009     0.246      0.203     0.505      0.642      93         52
-ff_hot  0.935    0.003     0.304      0.242     0.653      0.820      125        52
+tt      0.798    0.008     0.254      0.202     0.542      0.639      117        46
+ss_cold 0.735    0.007     0.226      0.187     0.456      0.600      77         52
+ff_hot  0.867    -0.010    0.286      0.221     0.618      0.714      132        46
 ======= ======== ========= ========== ========= ========== ========== ========== ==========
 
 About one recalibration in ten holds a code one step from the noiseless one, and none held a
 code two steps away. Every residual lies within one step of zero. The recalibrations took 16 to
-46 cycles at tt, 28.4 on average. Three of them, one at ss_cold and two at ff_hot, took 52
-cycles, where noise had carried a drift of five steps one step further, to the eight-trial end.
+46 cycles at tt, 28.5 on average. One of them, at ss_cold, took 52 cycles, where noise had
+carried a drift of five steps one step further, to the eight-trial end.
 
 The second decides 100000 inputs of alternating sign at each overdrive, reading ``out`` just
 before the next edge, and compares the error rate with the Gaussian tail of the model's noise:
@@ -439,18 +508,18 @@ before the next edge, and compares the error rate with the Gaussian tail of the 
 overdrive, mV   tt         tt tail    ss_cold    ss_cold    ff_hot     ff_hot
                                                  tail                  tail
 =============== ========== ========== ========== ========== ========== ==========
-0.1             3.06e-1    3.07e-1    2.77e-1    2.78e-1    3.35e-1    3.36e-1
-0.2             1.57e-1    1.57e-1    1.19e-1    1.19e-1    2.00e-1    1.99e-1
-0.3             6.39e-2    6.53e-2    3.74e-2    3.85e-2    1.02e-1    1.02e-1
-0.5             5.63e-3    5.87e-3    1.20e-3    1.60e-3    1.71e-2    1.73e-2
-0.7             1.9e-4     2.1e-4     2e-5       1.8e-5     1.52e-3    1.55e-3
-1.0             0          2.3e-7     0          1.9e-9     1e-5       1.2e-5
+0.1             3.07e-1    3.08e-1    2.78e-1    2.79e-1    3.36e-1    3.38e-1
+0.2             1.58e-1    1.59e-1    1.21e-1    1.21e-1    2.02e-1    2.01e-1
+0.3             6.53e-2    6.67e-2    3.83e-2    3.94e-2    1.04e-1    1.05e-1
+0.5             5.98e-3    6.19e-3    1.29e-3    1.70e-3    1.81e-2    1.81e-2
+0.7             2.2e-4     2.3e-4     2e-5       2.1e-5     1.73e-3    1.69e-3
+1.0             0          2.8e-7     0          2.3e-9     2e-5       1.4e-5
 =============== ========== ========== ========== ========== ========== ==========
 
 Each pair of columns gives the simulated error rate and the Gaussian tail. No decision was
 late, because the decision time at 0.1 mV is still far from the next edge, so the errors follow
-the noise alone. At 1 mV the counts are too small to compare: ff_hot had one error in 100000
-decisions where the tail predicts 1.2.
+the noise alone. At 1 mV the counts are too small to compare: ff_hot had two errors in 100000
+decisions where the tail predicts 1.4.
 
 Calibration logic
 -----------------
@@ -555,7 +624,9 @@ bench:
 Layout
 ------
 
-The macro is one Magic cell, 93.6 by 141.1 um. The core (preamplifier, master and slave) sits at
+The macro is one Magic cell, 93.6 by 141.1 um, and ``xschem/cotlatch.sym`` places it in your own
+schematic. The symbol is a primitive that netlists to the macro's port order, so include
+``spice/cotlatch.spice`` (or the extracted macro) in your netlist. The core (preamplifier, master and slave) sits at
 the top with the trim DAC under the preamplifier, its outputs facing the loads. The bias mirror
 and the converter sit in the column on the right, under the supply trunks, with the converter
 next to the slave. Signals enter on the left edge and leave on the right edge. ``clkp``, ``clkn``,
@@ -608,9 +679,10 @@ core                91.6 x 72.3       6619
 macro               93.6 x 141.1      13200
 =================== ================ ============
 
-The areas come from ``signoff run`` on each cell's own configuration in the CI run on commit
-9a2eac8. The macro is
-over the 8000 um² aimed at for a bank. Most of it is the preamplifier's input short (mainly
+The areas come from ``signoff run`` on each cell's own configuration in the CI run named under
+"Performance". The macro is over the 8000 um² aimed at for a bank, which stays open in
+``signoff/pending``; the trim DAC's dummy columns are left for the bank's floorplan, which sets
+its width. Most of it is the preamplifier's input short (mainly
 deep n-well spacing) and the trim DAC, where a ring of L = 16 um dummy units around four columns
 takes 86 of its 164 units. A PMOS-only short, with no deep n-well, was not drawn: at ss, -40 C
 and vcm 1.0 V a 10/0.15 um PMOS with its body on its source has a threshold of 1.02 V against
@@ -632,7 +704,9 @@ The pictures are made by ``doc/plots/layout.py`` from the GDS that ``make layout
 preamplifier has a cross-quad input pair with dummies, side-by-side loads with dummy ends, and
 the tail mirror and its diode in one array. Its input short is one row of four switches for each
 side, drawn as mirror images, with the NMOS switches in isolated p-wells over one deep n-well
-tied to ``vdd``. The latch has an interdigitated track pair, a common-centroid cross pair, a
+tied to ``vdd``. Each short switch takes its outer and every second inner source stripe to its
+own side's pin and the others to the other pin, and the two pins cross over the axis on metal3
+and metal4, so ``inp`` and ``inn`` see the same metal. The latch has an interdigitated track pair, a common-centroid cross pair, a
 symmetric clock pair and neutralizing dummies, with the tail and its diode in one array, and is
 drawn mirror-symmetric about its output axis. The trim DAC's unit sinks, its 13-unit reference
 and its half unit form one array in two mirrored columns, each binary group spread so that its
@@ -655,10 +729,10 @@ From ``make wiring`` on the commit of the CI run:
 ==================================== ========= ========= ======== ======== ========= =========
 pair                                 total +   total -   added +  added -  diff, fF  bound
 ==================================== ========= ========= ======== ======== ========= =========
-``pre_p``, ``pre_n`` in the macro    28.53 fF  28.40 fF  5.35 fF  5.69 fF  0.33      0.5 fF,
+``pre_p``, ``pre_n`` in the macro    28.36 fF  28.23 fF  5.35 fF  5.69 fF  0.33      0.5 fF,
                                                                                      10 fF each
 ``master_p``, ``master_n``           22.39 fF  22.28 fF  2.50 fF  2.68 fF  0.18      0.5 fF
-slave outputs into the converter     22.18 fF  22.25 fF  1.55 fF  1.70 fF  0.15      0.5 fF
+slave outputs into the converter     22.14 fF  22.22 fF  1.57 fF  1.68 fF  0.10      0.5 fF
 master ``clkp``, ``clkn`` taps       4.77 fF   5.17 fF   0.944 fF 0.942 fF 0.2 %     2 %
 slave ``clkp``, ``clkn`` taps        5.14 fF   4.73 fF   0.910 fF 0.906 fF 0.5 %     2 %
 ==================================== ========= ========= ======== ======== ========= =========
@@ -673,20 +747,21 @@ Any change in the nominal threshold at code 100000 is offset that the drawn wiri
 add. The ``decide`` bench bisects it to 10 uV. The first column is the CI run on commit 6eeff7f,
 where ideal SPICE wires joined the drawn preamplifier and latch and the other blocks were
 schematics, the second a run of that bench at tt on the drawn core with the other blocks as
-schematics (``signoff sim``, 23 December 2026), and the third the CI run on the extracted macro:
+schematics (``signoff sim``, 23 December 2026), and the third the CI run named under "Performance"
+on the extracted macro:
 
 ============== =========== ========== =============
 corner, vcm    ideal wires drawn core drawn macro
 ============== =========== ========== =============
-tt, 1.0 V      0.621 mV    0.621 mV   0.652 mV
-tt, 1.2 V      0.598 mV    0.629 mV   0.598 mV
-ss_cold, 1.0 V 0.598 mV               0.566 mV
-ss_cold, 1.2 V 0.574 mV               0.543 mV
-ff_hot, 1.0 V  0.762 mV               0.668 mV
-ff_hot, 1.2 V  0.731 mV               0.699 mV
+tt, 1.0 V      0.621 mV    0.621 mV   0.559 mV
+tt, 1.2 V      0.598 mV    0.629 mV   0.566 mV
+ss_cold, 1.0 V 0.598 mV               0.512 mV
+ss_cold, 1.2 V 0.574 mV               0.504 mV
+ff_hot, 1.0 V  0.762 mV               0.598 mV
+ff_hot, 1.2 V  0.731 mV               0.637 mV
 ============== =========== ========== =============
 
-The largest change, 0.094 mV at ff_hot, is a tenth of a trim step, and the calibration removes
+The largest change, 0.164 mV at ff_hot, is a fifth of a trim step, and the calibration removes
 it with the rest of the offset.
 
 Pin capacitance
@@ -694,19 +769,20 @@ Pin capacitance
 
 The ``pins`` bench of ``signoff/cotlatch_macro.toml`` drives each pin straight from a source at
 its bias (inputs at the corner's common mode, the clock held in track with ``clkp`` at 0.7 V) and
-reads the capacitance at 100 MHz from the source current, on the extracted macro as drawn in
-commit 46f4ec9 (``signoff sim signoff/cotlatch_macro.toml pins``, 23 December 2026):
+reads the capacitance at 100 MHz from the source current, on the extracted macro (CI run named
+under "Performance"):
 
 ======== ======== ======== ========
 pin      tt       ss_cold  ff_hot
 ======== ======== ======== ========
-``inp``  744 fF   739 fF   741 fF
-``inn``  460 fF   444 fF   461 fF
+``inp``  612 fF   602 fF   611 fF
+``inn``  612 fF   602 fF   611 fF
 ``clkp`` 84 fF    81 fF    89 fF
-``clkn`` 70 fF    75 fF    71 fF
+``clkn`` 70 fF    74 fF    71 fF
 ======== ======== ======== ========
 
-``inp`` carries the shorting switch's wells and the strap that feeds the shorting switch, so it
-presents about 280 fF more than ``inn``; behind 50 ohm that is 14 ps of extra time constant. The
-clock pins differ with the clock's state, because the clock pair's conducting side carries more
-gate capacitance; size the clock driver for the larger.
+The input pins are mirror images and differ by 0.13 fF at most (own row ``pin_imbalance``, at
+most 5 fF), so a common-mode tone through two equal 50 ohm sources stays common. Behind 50 ohm
+each pin is a 31 ps time constant. The clock pins differ with the clock's state, because the
+clock pair's conducting side carries more gate capacitance; size the clock driver for the
+larger.

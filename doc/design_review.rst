@@ -8,7 +8,7 @@ circuit, the logic or a bench, or, for a part not built yet, into its row of the
 The last column names the run that covers it and the figure that run gave, at tt unless another
 corner is named. Those figures come from the CI run of 23 December 2026 on commit 6eeff7f, with
 the preamplifier and the latch simulated from their extracted layouts, unless the row says
-otherwise; the crossing runs are in ``doc/crossings.rst``.
+otherwise; the crossing runs are on the page "Crossing corners".
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +228,68 @@ named in each row, on the extracted macro unless the row says otherwise.
        34, 28, 52 and 52 cycles. Own row ``recalibration_cycles`` (at most 40, four steps up)
        on the ``recalibrate`` bench: 40 cycles for a change from code 31 to 35 at every corner
        (CI run on commit ae0556c).
+
+The drawn macro as a bank's copy
+--------------------------------
+
+A review of the drawn macro (commit a69f430) ran cases that its benches did not hold and found
+the rows below, each of which stands between the macro and a copy of a bank. Unless a row says
+otherwise, the figures come from the CI run of 23 December 2026 on commit a5bad8b, on the
+extracted macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Both 50 ohm sources carry a common-mode tone of 100 mV peak at 241 MHz around 1.1 V: 5 of
+       24 decisions of 1 mV wrong at every corner, since ``inp`` presented 744 fF and ``inn``
+       460 fF (both short gates and their wells hung on ``inp``) and the tone became 2.05 mV of
+       differential input
+     - major
+     - Each short pair drives its preamplifier gate from both pins, half its fingers from each,
+       with its bodies on its own gate's pin, so the pins are mirror images. The pins cross over
+       the preamplifier's axis on metal3 and metal4.
+     - Own rows ``decision_errors_cm_tone`` (0 at every corner) and ``cm_tone_disturbance``
+       (0.040, 0.069 and 0.026 mV at tt, ss_cold and ff_hot, at most 0.2 mV) on the
+       ``decide_tone`` bench, and ``pin_imbalance`` on the ``pins`` bench (0.13 fF at most,
+       612 fF a pin at tt). The planted fault ``short_on_one_pin`` fails both tone rows.
+   * - ``decide_fast`` gave 9 wrong decisions at ss_cold, vcm 1.0 V: ``out`` kept the previous
+       decision's rail, which the datasheet had put down to the converter's delay
+     - major
+     - The trim DAC's steering switches are 0.3 um long, so its group nodes move 6 mV instead of
+       15 mV with the loads' swing and its current settles within the period (see "Wrong
+       decisions at 1 GS/s from the trim DAC" in the failure notes).
+     - ``decide_fast``, a stretch row: 0 errors at every corner and both common modes, latest
+       valid 0.584 ns at ss_cold, vcm 1.0 V.
+   * - The converter took 0.346 ns of the 0.552 ns valid time at ss_cold
+     - minor
+     - One output inverter, a lighter input pair and a tighter drawing, with the same currents.
+       The flow's minimum input delay on ``decision`` is re-derived from the earliest change of
+       ``out`` and set to 0.7 ns.
+     - ``converter_delay`` 0.258, 0.301 and 0.239 ns. The ``macro`` bench prints the core's and
+       the converter's share (0.211 and 0.249 ns at ss_cold). Latest valid time 0.534 ns at
+       ss_cold and 0.554 ns at ss and 85 C (``make crossings``), against the 0.45 ns aimed at,
+       which stays open in ``signoff/pending``. Own row ``out_earliest_change``: 0.259 ns at
+       ff_hot, at least 0.2 ns. The ``flow`` bench met setup and hold with 0.141 and 0.196 ns.
+   * - The largest trim step under mismatch reached 1.269 mV at ss and 85 C, 2 of 64 values over
+       1.2 mV
+     - major
+     - The DAC's bias leg gives 23.1 uA, and the 0.3 um switches take out the 7 % carry error.
+     - ``make crossings`` on commit d02e1ba: 0.995 mV at most at ``ss_hot``. Own row
+       ``trim_step_mismatch`` in CI: 0.873, 0.812 and 0.945 mV. Smallest span 22.11 mV at
+       ss_cold (``trim_span_negative``, at least 20 mV).
+   * - The datasheet gave no aperture delay, which a receiver's timing and a bank's slices need
+     - minor
+     - The ``aperture`` bench bisects the flip of rising and falling ramps of 10 and 25 mV/ns
+       through the 50 ohm sources against the clock crossing at the pins.
+     - Own row ``aperture_delay``, printed without a limit: 185, 268 and 156 ps. Its helpers
+       have known-answer tests on one and two RC poles (``tests/aperture.test``).
+   * - An integrator placing the macro in xschem has no symbol
+     - minor
+     - ``xschem/cotlatch.sym``, a primitive that netlists to the macro's port order.
+     - ``tests/symbol.test`` netlists a schematic that places it and compares the instance's
+       nets with the ``.subckt`` line of ``spice/cotlatch.spice``.

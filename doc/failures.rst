@@ -252,3 +252,81 @@ synchronizer and the two edge detectors) draw 12 uW each by their clock pins, th
 same clock power as those with it (0.026 against 0.029 pJ a rising clock edge in the fast
 Liberty), so no choice of cell reaches the aim while those four stay ungated, which they must
 for a second start edge to be seen. It stays open in ``signoff/pending`` with its figure.
+
+Common-mode tone through unequal pins
+-------------------------------------
+
+The decide pattern with both 50 ohm sources carrying a common-mode tone of 100 mV peak at
+241 MHz around 1.1 V gave 5 wrong decisions of 24 at tt, ss_cold and ff_hot on the drawn macro
+of commit a69f430. The ``pins`` bench gave 744 fF on ``inp`` and 460 fF on ``inn``, because both
+short gates and their pin-side wells hung on ``inp``. Through the two sources the 284 fF of
+difference turned the tone into 2.05 mV of differential input at the pins.
+
+First attempt: each short gate split its fingers between the pins, so that each preamplifier gate
+is driven from both, with the gn pair's bodies on ``inp`` and the gp pair's on ``inn``. The pins
+then measured 721 fF each, within 0.4 fF, and the tone left 0.04 mV at the pins. But the short's
+node-side junctions in the other pin's wells coupled each gate node to the opposite pin, and an
+input that moved 0.9 ns before its edge at ss_cold, vcm 1.0 V gave 12 errors of 24 where the
+previous short gave none.
+
+Fix: the same split with each pair's bodies on its own gate's pin, as its series gate has them.
+The pins measure 612 fF each (0.13 fF apart at tt), the tone leaves 0.04 to 0.07 mV at the pins
+with no error at any corner, and inputs moving 0.85 ns before the edge decide without error
+again at ss_cold (12 errors at 0.8 ns, as on the extracted core). The planted fault
+``short_on_one_pin`` puts the short back on ``inp`` alone and gives 744 and 460 fF, 5 errors and
+2.05 mV again (runs of 23 December 2026 on a copy of commit 5f3ad97).
+
+Wrong decisions at 1 GS/s from the trim DAC
+-------------------------------------------
+
+``decide_fast`` gave 9 errors at ss_cold, vcm 1.0 V on the drawn macro, each a 1 mV test after
+50 mV of the other sign, and ``out`` held the previous rail through the whole period. At a
+failing edge the master held +4.15 mV where the input asked for -13 mV. With one block at a time
+put back to its schematic, only the trim DAC (and the core) cleared the errors: 8 errors with the
+macro's wires removed, 8 with the bias mirror or the converter from its schematic, 0 with the DAC
+from its schematic, and 0 with the extracted DAC less its 137 capacitors on the group nodes.
+
+Each steering switch of 0.15 um is a cascode with a gain of about 10, so each group node moved
+14 to 16 mV with every swing of ``pre_p`` and ``pre_n``. In the drawn array those nodes carry
+tracks the array's height, 8.6 to 36 fF each, recharged through the switch at 1.5 to 48 uA, so
+50 ps before the edge the DAC's differential current was still 0.71 uA short (0.23 uA with the
+schematic DAC), about 1 mV at the loads.
+
+Fix: steering switches 0.3 um long. The group nodes move 5.7 to 6.1 mV and the shortfall falls
+to 0.37 uA. Lengths of 0.25 to 0.5 um gave the same shortfall, and 1 um gave 3 errors again from
+its own gate capacitance. ``decide_fast`` then gave 0 errors at every corner and common mode.
+
+Trim step at ss and 85 C
+------------------------
+
+``make crossings`` on commit a69f430 gave a largest step under mismatch of 1.269 mV at ss_hot,
+vcm 1.0 V, 2 of 64 values over 1.2 mV, with a nominal step of 1.052 mV. The preamplifier's gm is
+lowest there, while the DAC's unit current is fixed by ``iref``, and the step at the 31 to 32
+carry sat 7 % above the others because the groups' 0.15 um switches left their sinks different
+drain voltages. The 0.3 um switches above took the nominal carry step to 1.012 mV (run at ss_hot
+on commit 91a6732).
+
+Fix: the DAC's bias leg gives 23.1 uA instead of 25 uA (a 7.4 um leg), so every step is 7.5 %
+smaller. ``make crossings`` on commit d02e1ba gave at most 0.995 mV under mismatch at ss_hot, and
+the smallest span at ss_cold in CI stays above 20 mV (figures under "Performance" in the
+datasheet).
+
+Converter share of the valid time
+---------------------------------
+
+The drawn converter took 0.346 ns of the 0.552 ns valid time at ss_cold on its 100 uA tail, and
+about 90 ps more than its schematic. A worst valid time of 0.45 ns was aimed at, without more
+current. Four cuts fell short:
+
+- an output inverter sized for ``out`` at half the supply, whose 3 um PMOS slowed the rise to
+  90 % that the decision benches time: 0.544 ns at ss_cold, 0.568 ns at ss_hot;
+- cross-coupled PMOS devices on the diode loads, 30 to 75 ps slower, since their hysteresis
+  delays the switch on the slave's slow ramp;
+- the mirror's output device halved, which saved static current and no time;
+- two resized output inverters, 35 to 40 ps slower than one.
+
+The kept cut has one inverter (6 um PMOS, 1.5 um NMOS), a 3 um input pair and a tighter drawing,
+with the same currents. It took 17 to 38 ps off every corner and crossing: 0.534 ns at ss_cold
+and 0.554 ns at ss_hot remain. The drawn converter is still 70 to 80 ps slower than its
+schematic, and with no wiring at all ss_hot would come near 0.45 ns only, so the rest needs
+current in the core or the converter. The aim stays open in ``signoff/pending``.

@@ -23,37 +23,49 @@ from the flat extraction of its drawn layout: the core (preamplifier, master and
 DAC, the bias mirror and the converter, with every wire between them. The comparator decides
 1 mV at 500 MS/s with no error, calibrates in 46 cycles, follows a drift of the offset with a
 recalibration from the held code, and gates its logic's clock while it holds the code. The
-real-number model agrees with the extracted transistors within 1.4 % on the decision time at
+real-number model agrees with the extracted transistors within 2.1 % on the decision time at
 1 mV. The logic passes its own bench, its reset test and the stock OpenROAD flow with no
 violation and no negative slack. Every drawn cell, the core and the macro are DRC and LVS clean,
-and the macro (93.6 by 141.1 um) comes with a LEF abstract.
+and the macro (93.6 by 141.1 um) comes with a LEF abstract and an xschem symbol. Its input pins
+are mirror images, so a common-mode tone through two equal sources stays common.
 
 | figure | limit | worst of tt, ss_cold, ff_hot | source |
 |---|---|---|---|
 | decision errors, 1 mV after 50 mV, 500 MS/s | 0 | 0 | extracted macro |
-| output valid after the sampling edge | 1 ns | 0.552 ns | extracted macro |
+| output valid after the sampling edge | 1 ns | 0.534 ns | extracted macro |
+| decision errors at 1 GS/s | 0, stretch | 0 | extracted macro |
+| decision errors with a 100 mV common-mode tone at 241 MHz | 0, own row | 0 | extracted macro |
+| that tone's differential disturbance at the pins | 0.2 mV, own row | 0.069 mV | extracted macro |
+| `inp` and `inn` capacitance, difference | 744 fF and 5 fF, own rows | 612 fF, 0.13 fF | extracted macro |
+| aperture delay | printed, own row | 156 to 268 ps | extracted macro |
 | calibration, enable to done | 64 cycles | 46 cycles | extracted macro with the logic |
-| offset after calibration, 24 mismatch samples | 1.5 mV | 0.449 mV | extracted macro with the logic |
+| offset after calibration, 24 mismatch samples | 1.5 mV | 0.441 mV | extracted macro with the logic |
 | recalibration after a drift of four steps up | 40 cycles, own row | 40 cycles | extracted macro with the logic |
-| offset after that recalibration | 1.5 mV, own row | 0.168 mV | extracted macro with the logic |
-| the same with a 20 MHz tone of 50 mV peak on each pin | 1.5 mV, own row | 0.848 mV | extracted macro with the logic |
-| trim step | 1.2 mV | 1.004 mV | extracted macro |
-| input-referred noise (estimate) | 0.8 mV rms | 0.241 mV rms | extracted macro |
-| macro power at tt | 5 mW | 3.52 mW | extracted macro |
+| offset after that recalibration | 1.5 mV, own row | 0.285 mV | extracted macro with the logic |
+| the same with a 20 MHz tone of 50 mV peak on each pin | 1.5 mV, own row | 0.996 mV | extracted macro with the logic |
+| trim step, worst of 8 mismatch samples | 1.2 mV, own row | 0.945 mV | extracted macro |
+| input-referred noise (estimate) | 0.8 mV rms | 0.243 mV rms | extracted macro |
+| converter delay from a CML step | 0.4 ns, own row | 0.301 ns | extracted converter |
+| macro power at tt | 5 mW | 3.48 mW | extracted macro |
 | logic power, holding / calibrating | printed, 0.05 mW aimed at holding | 0.0615 / 0.825 mW | routed logic, gate-level activity |
-| model decision time error at 1 mV | 20 % | 1.38 % | model against extracted macro |
+| model decision time error at 1 mV | 20 % | 2.02 % | model against extracted macro |
 
-With the logic, the macro and logic draw 3.58 mW at tt while the code is held and 4.35 mW at
-most while it calibrates. The logic's power while holding misses the 0.05 mW aimed at with the
-fast Liberty, because the four flip-flops that stay on the free clock draw 48 uW there.
+At the crossing corners outside CI (`make crossings`, see "Crossing corners") the output is valid
+within 0.554 ns at ss and 85 C, and the trim step under mismatch stays within 0.995 mV. The
+0.45 ns aimed at for a bank's copy is not reached; it stays in `signoff/pending`.
+
+With the logic, the macro and logic draw 3.54 mW at tt while the code is held and 4.30 mW at
+most while it calibrates, against the specification's 5 mW. The logic's power while holding
+misses the 0.05 mW aimed at with the fast Liberty, because the four flip-flops that stay on the
+free clock draw 48 uW there.
 
 `doc/datasheet.rst` is the user guide: ports, timing, calibration, every figure at each corner
 with its limit, source and bench, the offset of each sample before and after trim, the model and
 its long runs, and the plots. The figures come from the CI run of 23 December 2026 on commit
-ae0556c (`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run`
+a5bad8b (`.ci/run` in a fresh clone, which runs `make test`), whose full table `signoff run`
 writes to `build/signoff/cotlatch/spec/table.md`. The model's long records come from
-`make model-runs` on commit f18dfda, and the recalibrations with faster tones from one run of
-`make recalibration-tones`.
+`make model-runs` on commit 286f1a9, and the calibrations and recalibrations with faster tones
+and the later inputs from one run each of `make recalibration-tones` and `make short-margins`.
 
 ## Building and testing
 
@@ -69,10 +81,11 @@ Netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD
     make crossings    # the shortest benches at the crossing corners, outside CI
     make model-runs   # the model's long calibration, recalibration and error-rate records, outside CI
     make recalibration-tones  # recalibrations with 50 mV tones at 20, 60 and 125 MHz at tt, outside CI
+    make short-margins        # calibrations with 60 and 125 MHz tones, and inputs moving 0.95 to 0.8 ns before the edge, outside CI
 
 `.ci/run` installs what it needs, runs `make test` and prints its own wall and CPU time. The CI
-run named above, on commit ae0556c with an empty home folder, took 36.0 minutes of user and
-1.2 minutes of system CPU time, 6 min 21 s of wall time on 8 cores. On 2 cores that CPU time
+run named above, on commit a5bad8b with an empty home folder, took 36.5 minutes of user and
+1.2 minutes of system CPU time, 6 min 25 s of wall time on 8 cores. On 2 cores that CPU time
 would take about 19 minutes (an estimate, not a run on such a machine).
 
 The model's corner file is written by `tclsh model/corners.tcl build/signoff/cotlatch` after a
@@ -89,7 +102,7 @@ the runs that cover them, `doc/failures.rst` the design failures met so far, and
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: bias, preamplifier with input short, trim DAC, latch, converter |
+| `xschem/` | leaf cells: bias, preamplifier with input short, trim DAC, latch, converter; the macro's symbol |
 | `spice/` | `cotlatch_core` and the macro `cotlatch` |
 | `layout/` | Magic scripts of every block, the core and the macro, their extraction, and the wiring capacitance report |
 | `rtl/` | calibration logic |
