@@ -31,30 +31,22 @@ bpattern pattern 0 v = (1 - v(blend))*{before} + v(blend)
 .save v(out) v(clkp) v(clkn)"
 set session [cotlatch::ngspice open $folder/aperture.sp $folder/aperture.log]
 
-# Return the decision at the second edge for the given deck parameters
-proc decide {session settings} {
+# Return the decision at the second edge for the given input and deck parameters
+proc decide {session input parameters} {
     global edge period vdd
-    set commands {}
-    foreach {name value} $settings {
-        lappend commands "alterparam $name=$value"
-    }
-    set stop [expr {$edge + 1.95 * $period}]
-    set read [expr {$edge + 1.9 * $period}]
-    lappend commands reset [cotlatch::bench tran $stop] "meas tran level find v(out) at=$read"
-    cotlatch::ngspice command $session [join $commands \n]
     incr ::trials
-    return [expr {[cotlatch::ngspice value $session level] > $vdd / 2 ? 1 : 0}]
+    set settings [dict create period $period edge $edge vdd $vdd parameters $parameters]
+    return [cotlatch::bench trial $session $settings $input]
 }
 
 proc static_trial {session input} {
-    decide $session [list before 0 slope 0 offset $input]
+    decide $session $input {before 0 slope 0}
 }
 
 # Return 1 when the decision is that of the ramp after its crossing
 proc ramp_trial {session threshold slope crossing} {
     global before
-    set settings [list before $before slope $slope offset $threshold crossing $crossing]
-    set bit [decide $session $settings]
+    set bit [decide $session $threshold [list before $before slope $slope crossing $crossing]]
     return [expr {$bit == ($slope > 0)}]
 }
 

@@ -16,17 +16,7 @@ package require cotlatch::measure
 package require cotlatch::ngspice
 package require cotlatch::bench
 
-set tone [expr {[lindex $argv 0] eq "tone"}]
-if {[llength $argv] > 2 || ([llength $argv] > 0 && !$tone)} {
-    error "usage: calibrate.tcl ?tone? ?FREQUENCY?"
-}
-set tone_hz 20e6
-if {[llength $argv] == 2} {
-    set tone_hz [lindex $argv 1]
-    if {![string is double -strict $tone_hz] || $tone_hz <= 0} {
-        error "tone frequency "$tone_hz" is not a positive number of hertz"
-    }
-}
+lassign [cotlatch::bench tone_arguments calibrate.tcl $argv] tone tone_hz
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set period 2e-9

@@ -5,7 +5,7 @@ package require cotlatch::ngspice
 package require cotlatch::measure
 
 namespace eval ::cotlatch::bench {
-    namespace export deck trial tran threshold sequence logic code_parameters last_point
+    namespace export deck trial tran threshold sequence logic code_parameters last_point tone_arguments
     namespace ensemble create
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -142,6 +142,24 @@ proc ::cotlatch::bench::code_parameters {code short} {
         lappend parameters bit$bit [expr {($code >> $bit) & 1}]
     }
     return [list {*}$parameters short $short]
+}
+
+# Read the arguments ?tone? ?FREQUENCY? of a calibration bench
+#
+# Returns whether the tone is on and its frequency in hertz, 20 MHz unless given.
+proc ::cotlatch::bench::tone_arguments {script arguments} {
+    set tone [expr {[lindex $arguments 0] eq "tone"}]
+    if {[llength $arguments] > 2 || ([llength $arguments] > 0 && !$tone)} {
+        error "usage: $script ?tone? ?FREQUENCY?"
+    }
+    set tone_hz 20e6
+    if {[llength $arguments] == 2} {
+        set tone_hz [lindex $arguments 1]
+        if {![string is double -strict $tone_hz] || $tone_hz <= 0} {
+            error "tone frequency \"$tone_hz\" is not a positive number of hertz"
+        }
+    }
+    return [list $tone $tone_hz]
 }
 
 # Return the time and the level of done at the last point of a stopped transient
