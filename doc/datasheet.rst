@@ -302,9 +302,10 @@ other sign. The trim DAC's steering switches caused them (see the design failure
 The tone rows run the decide pattern while both 50 ohm sources carry a common-mode tone of
 100 mV peak at 241 MHz. The disturbance is the difference at the pins, pins minus sources, of
 that run against the same run without the tone, over the 0.3 ns before each sampling edge.
-Between the edges the pins still settle from the bench's own 50 mV steps, and the tone's common
-mode modulates that settling through the series switches. By calculation, a pin imbalance of
-5 fF would give about 0.04 mV.
+Between the edges the difference is larger and follows the bench's own 50 mV steps: in a probe
+of the two records at tt, with an earlier arrangement of the balanced short, it reached 0.54 mV
+within 0.1 ns after an input step and stayed below 0.05 mV from 0.3 ns after the step's 50 ps
+ramp. By calculation, a pin imbalance of 5 fF would give about 0.04 mV.
 
 The logic's and the flow's figures come from one run each, which no transistor corner bears
 on. The flow's slacks are the worst of its slow and fast Liberty corners.

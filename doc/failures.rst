@@ -264,10 +264,11 @@ difference turned the tone into 2.05 mV of differential input at the pins.
 
 First attempt: each short gate split its fingers between the pins, so that each preamplifier gate
 is driven from both, with the gn pair's bodies on ``inp`` and the gp pair's on ``inn``. The pins
-then measured 721 fF each, within 0.4 fF, and the tone left 0.04 mV at the pins. But the short's
-node-side junctions in the other pin's wells coupled each gate node to the opposite pin, and an
-input that moved 0.9 ns before its edge at ss_cold, vcm 1.0 V gave 12 errors of 24 where the
-previous short gave none.
+then measured 721 fF each, within 0.4 fF, and the tone left 0.04 mV at the pins. But an input
+that moved 0.9 ns before its edge at ss_cold, vcm 1.0 V gave 12 errors of 24 where the previous
+short gave none (0.71 ns valid on commit ebe7597). With nothing changed but the bodies, moved to
+their own gate's pin, the same run gave 0 errors (0.59 ns valid), so the margin went with the
+wells on the opposite pin, whose node-side junctions tie each gate node to that pin.
 
 Fix: the same split with each pair's bodies on its own gate's pin, as its series gate has them.
 The pins measure 612 fF each (0.13 fF apart at tt), the tone leaves 0.04 to 0.07 mV at the pins
@@ -302,9 +303,10 @@ Trim step at ss and 85 C
 ``make crossings`` on commit a69f430 gave a largest step under mismatch of 1.269 mV at ss_hot,
 vcm 1.0 V, 2 of 64 values over 1.2 mV, with a nominal step of 1.052 mV. The preamplifier's gm is
 lowest there, while the DAC's unit current is fixed by ``iref``, and the step at the 31 to 32
-carry sat 7 % above the others because the groups' 0.15 um switches left their sinks different
-drain voltages. The 0.3 um switches above took the nominal carry step to 1.012 mV (run at ss_hot
-on commit 91a6732).
+carry sat 7 % above the others (1.052 mV against about 0.98 mV). With nothing changed but the
+0.3 um switches above, the nominal carry step fell to 1.012 mV and the largest step under
+mismatch to 1.051 mV (runs of the ``trim`` bench at ss_hot on commits a0365ec and 91a6732); the
+sinks' drain voltages were not probed.
 
 Fix: the DAC's bias leg gives 23.1 uA instead of 25 uA (a 7.4 um leg), so every step is 7.5 %
 smaller. ``make crossings`` on commit d02e1ba gave at most 0.995 mV under mismatch at ss_hot, and
@@ -327,6 +329,9 @@ current. Four cuts fell short:
 
 The kept cut has one inverter (6 um PMOS, 1.5 um NMOS), a 3 um input pair and a tighter drawing,
 with the same currents. It took 17 to 38 ps off every corner and crossing: 0.534 ns at ss_cold
-and 0.554 ns at ss_hot remain. The drawn converter is still 70 to 80 ps slower than its
-schematic, and with no wiring at all ss_hot would come near 0.45 ns only, so the rest needs
-current in the core or the converter. The aim stays open in ``signoff/pending``.
+and 0.554 ns at ss_hot remain. On the ``converter`` bench the drawn cell is still 70 to 80 ps
+slower than its schematic (0.191, 0.222 and 0.166 ns). Schematic runs with the extracted node
+capacitances added one at a time gave about 8 ps/fF on the first stage's output and 3 ps/fF on
+each diode node and on ``out``; adding the core's time, they put ss_hot near 0.45 ns even with
+no wiring at all, an estimate from those runs rather than a run of the macro. The rest therefore
+needs current in the core or the converter. The aim stays open in ``signoff/pending``.

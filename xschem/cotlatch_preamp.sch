@@ -43,8 +43,8 @@ T {The short opens both series gates and drives each preamplifier gate from both
 from inp and half from inn, so both gates sit at the pins' mean and a moving input gives no difference between them.
 Each short pair has its bodies on its own gate's pin, as the series gate beside it has, so each pin carries one
 series gate and one short pair with their wells, the pins stay mirror images, and a common-mode tone gives no
-differential current through the two 50 ohm sources. Bodies on the other pin coupled each gate node to the
-opposite pin and cost 0.1 ns of input settling at ss, -40 C. Each gate sees 64 um of short gate, two thirds of the
+differential current through the two 50 ohm sources. With the bodies on the other pin, an input moving 0.9 ns
+before its edge at ss, -40 C gave 12 errors of 24, and none with the bodies on their own pin. Each gate sees 64 um of short gate, two thirds of the
 series gate, because smaller ones let a differential tone through while shorted and larger ones slow the gate node.} 200 -300 0 0 0.25 0.25 {}
 T {short pair on gn, bodies on inn, half the fingers from each pin} 200 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=M5 W=32 L=0.15 nf=4}
