@@ -51,9 +51,9 @@ foreach sign $signs {
     lappend bits [expr {$sign < 0}] [expr {$sign > 0}]
 }
 
-# Run the pattern, with the tone and then without it
-set differences {pins {v(inp) - v(inn)} sources {v(inp_source) - v(inn_source)}}
+# Run the pattern, without the tone and then with it
 if {$tone} {
+    set differences {pins {v(inp) - v(inn)} sources {v(inp_source) - v(inn_source)}}
     puts "deciding [llength $bits] inputs without the tone"
     file mkdir $folder/quiet $folder/tone
     set record [cotlatch::bench sequence $folder/quiet $settings $inputs $advance $differences]
@@ -61,7 +61,7 @@ if {$tone} {
         expr {$pins - $sources}
     }]
     set quiet_times [dict get $record time]
-    dict set settings parameters {vcm 1.1 cm_peak 0.1}
+    dict set settings parameters [list {*}$quiet cm_peak 0.1]
     puts "deciding [llength $bits] inputs with the tone"
     set record [cotlatch::bench sequence $folder/tone $settings $inputs $advance $differences]
     set tone_record [lmap pins [dict get $record pins] sources [dict get $record sources] {
@@ -69,8 +69,7 @@ if {$tone} {
     }]
 
     # Compare the pins over the 0.3 ns before each sampling edge, the input that the edge decides
-    # on; between them the pins still settle from the source's own 50 mV steps, whose settling the
-    # tone's common mode modulates through the series gates
+    # on; between them the difference follows the bench's own 50 mV steps as the pins settle
     set windows {}
     for {set index 1} {$index <= [llength $inputs]} {incr index} {
         set sampling [expr {$edge + $index * $period}]
